@@ -1,0 +1,127 @@
+"""Conversion bench: the whole converter on transistors at one corner"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import codes as codes_module, levels, power, waveforms
+from .bench import (CLOCK, ENABLE_AT, FIRST_EDGE, ROOT, SimulationError, analog_instance, clock_lines, link_logic,
+                    logic_nets, run_ngspice, supply_lines)
+
+SAMPLE_PERIOD = 3 * CLOCK
+# rising edges from the first edge after EN to the first sampling instant: 3 synchroniser,
+# 16 tied wait, 50 search, 1 track
+FIRST_SAMPLE_EDGE = 70
+LOGIC_DELAY = 1.0e-9
+LATENCY = 8.5 * CLOCK
+STOP = 1.80e-6
+POWER_WINDOW = 5 * 6 * SAMPLE_PERIOD
+
+OUTPUTS = "DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID DCH1 DCH0 READY"
+ASSEMBLIES = ["slice", "channel", "mocspan_analog", "logic_cosim"]
+SAVED = ["v(en)", "v(dvalid)", "v(ready)", "v(dch0)", "v(dch1)", *(f"v(dout{bit})" for bit in range(7)),
+         "i(vdd)", "i(vref1)", "i(vref2)"]
+# kept for the rotation plot of the datasheet
+ROTATION = ["v(vin)", "v(track0)", "v(track1)", "v(track2)", "v(su0)", "v(sd0)", "v(su1)", "v(sd1)", "v(su2)", "v(sd2)",
+            "v(xanalog.auxu)", "v(xanalog.auxd)"]
+
+
+def first_sample():
+    """Expected first sampling instant, from the logic's fixed start-up."""
+    first_edge = FIRST_EDGE + CLOCK * int((ENABLE_AT - FIRST_EDGE) / CLOCK + 1)
+    return first_edge + FIRST_SAMPLE_EDGE * CLOCK + LOGIC_DELAY
+
+
+def deck(header, netlist, vdd, vref1, vref2):
+    applied, points = levels.schedule(first_sample(), SAMPLE_PERIOD, full_scale=vref1)
+    pwl = " ".join(f"{time:.4e} {volts:.6f}" for time, volts in points)
+    nets = " ".join(logic_nets())
+    outputs = OUTPUTS.lower()
+    lines = [
+        "* Mocspan conversion",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *(f'.include "{ROOT}/spice/{name}.spice"' for name in ASSEMBLIES[:-1]),
+        '.include "logic_cosim.spice"',
+        "",
+        *supply_lines(vdd, vref1, vref2),
+        "",
+        "* input levels, clock and enable through 50 ohm",
+        f"Vin in_source 0 PWL({pwl})",
+        "Rin in_source vin 50",
+        *clock_lines(vdd),
+        "",
+        analog_instance(),
+        f"xlogic clkl enl cmp0 cmp1 cmp2 {nets} {outputs} vdd 0 logic_cosim",
+        "",
+        ".save " + " ".join(SAVED + ROTATION),
+        f".tran 0.25n {STOP:.4e} 0 0.25n uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata convert.dat " + " ".join(SAVED + ROTATION),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", applied
+
+
+def evaluate(table, applied, vdd, vref1, vref2):
+    """Figures of one run: worst code error, enable to first code, mean power."""
+    waves = {name.removeprefix("v(").removesuffix(")"): values for name, values in table.items()}
+    found = codes_module.read_codes(waves, vdd)
+    if not found:
+        raise waveforms.WaveformError("no code with READY high")
+
+    # pair each code with the level present at its own sampling instant
+    measured, expected = [], []
+    for time, code, _channel in found:
+        level = levels.level_at(applied, first_sample(), SAMPLE_PERIOD, time - LATENCY)
+        if level is not None:
+            measured.append(code)
+            expected.append(level)
+    if len(measured) != len(applied):
+        raise waveforms.WaveformError(f"{len(measured)} of {len(applied)} levels converted")
+    worst, index = codes_module.worst_error(measured, expected)
+
+    ready_at = found[0][0]
+    watts = power.mean_power(table["time"], [(vdd, table["i(vdd)"]), (vref1, table["i(vref1)"]), (vref2, table["i(vref2)"])],
+                             ready_at, ready_at + POWER_WINDOW)
+    return {
+        "code_error_lsb": worst,
+        "worst_level_code": expected[index],
+        "enable_to_code_us": codes_module.first_code_delay(waves, vdd) * 1e6,
+        "power_mw": watts * 1e3,
+        "codes_converted": len(measured),
+    }, list(zip(expected, measured))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref1 = float(os.environ.get("SIGNOFF_VREF1", "1.0"))
+    vref2 = float(os.environ.get("SIGNOFF_VREF2", "0.25"))
+    text, applied = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vref1, vref2)
+    (folder / "convert.sp").write_text(text)
+    link_logic(folder)
+
+    print(f"convert: simulating {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
+    try:
+        run_ngspice(folder, "convert.sp", "convert.log")
+    except SimulationError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+
+    table = waveforms.read_table(folder / "convert.dat", SAVED)
+    figures, pairs = evaluate(table, applied, vdd, vref1, vref2)
+    for level, code in pairs:
+        print(f"convert: level {level:3d} code {code:3d} error {code - level:+d}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

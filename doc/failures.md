@@ -1,0 +1,55 @@
+# Design failures
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix that went in.
+
+## Comparator
+
+**No decision at slow_cold.** A `pfet_01v8` input pair at L = 0.5 um never decided at 0.625 V at slow_cold. Its |Vt| is about 1.0 V at ss and 0 C, against 0.995 V of source-gate voltage. The pair now uses L = 0.15 um (|Vt| about 0.82 V) at W = 22 um.
+
+**Offset of a low-Vt pair.** A `pfet_01v8_lvt` pair fixed the headroom but gave an offset sigma of 11.2 mV, because its Vt matching is about twice as poor as the regular device's. The regular PMOS at L = 0.15 um was kept.
+
+**Latch mismatch.** Minimum cross-coupled devices (1.5 um and 1 um) left an offset sigma of 6.2 to 6.7 mV. Widening them to 4 um and 3 um brought it to 4.9 mV over 30 samples at tt.
+
+**Noise operating point.** At the balanced DC point of the evaluating StrongARM the input pair sits in triode, which made the .noise gain meaningless. The noise bench now holds the integration nodes at VDD/3 through large inductors while the clock is high.
+
+## Trim bank
+
+**Swapped trim logic.** The XOR's upper PMOS gates had APPLY and its complement exchanged, so bit-0 plates never moved and code 0 gave no shift. The trim bench showed it and the gates were corrected.
+
+**MIM unit below the rule.** A 1.12 um unit meant for 2.5 fF simulated as 3.2 fF, because the kit model grows each side by 0.15 um. The smallest legal unit (1.0 um, rule capm.1) then gave only plus and minus 22.1 mV at fast_hot (cap low). The unit is now 1.05 um, which keeps plus and minus 24 mV at cap low with a step of 1.55 to 2.0 mV over the corners.
+
+**Kickback asymmetry in the slice.** In the first converter run every trim search ran to code 31 and the codes came out 1 to 2 LSB low. The comparator's INP sat directly on the 800 fF top plate, while INN sat on a 30 fF node behind the mux's on-resistance, so the tail's kickback moved INN about 20 mV more than INP during the decision and the search ran out of range. A copy of the mux's conducting branch (the leaf cell `gate_match`) now sits between TOP and INP, so both gates see the same resistance and local capacitance, and the in-situ offset at tt fell to about 7 mV, inside the trim range.
+
+## Sampler
+
+**Ron at slow_cold.** A 2 um switch gave 653 ohm at 1.0 V and slow_cold, since the body effect was underestimated. The switch was widened to 2.4 um (543 ohm).
+
+**Overstress at the start of tracking.** The bottom plate of the bootstrap capacitor floated while the switch gate charged, swinging to -0.33 V and putting 2.31 V across one device. The bottom plate is now released one buffer delay later through a 2 um switch, which limits the excursion to -0.16 V.
+
+## Mux
+
+**On-resistance near mid-scale.** Regular-Vt transmission gates measured 1.2 to 3.6 kohm at slow_cold, because near 0.5 V the PMOS has less gate drive than its threshold. Low-Vt NMOS now carry the signal.
+
+**Turn-on charge on the auxiliary node.** Connecting a branch to a floating node at VCM moved it by 7 to 12 mV (1 to 1.6 LSB). An auxiliary array meets that charge after its reset opens, while H was connected before its reset opened, so the LSB decisions would have seen an offset that the trim does not remove. The logic now opens the H branch for the clock before each release of H and closes it half a clock after, exactly as an auxiliary array is connected, so both inputs take the same charge and the trim search removes it.
+
+## MSB array
+
+**Low-Vt PMOS length.** The plate drivers were drawn as `pfet_01v8_lvt` at L = 0.15 um, which has no model in the kit (its shortest length is 0.35 um), and ngspice stopped with "could not find a valid modelname". The drivers are now 8 um and 4 um at L = 0.35 um.
+
+## Auxiliary array and hold node
+
+**Load on the auxiliary node.** The array-steps bench measured 76 fF of comparator gate, mux junctions (all three slices) and routes on the auxiliary node instead of the 50 fF that 25 fF units leave room for, so the node was 33 units and the LSB 3% short (0.5 LSB of ratio error at tt and 0.85 LSB at fast_hot). The auxiliary unit is now 38.2 fF, so 30 units and the measured load make 32 units and one unit is exactly VREF2/32. The hold node follows with 30 of these units and one 25 fF unit. The measured auxiliary steps are now within 0.01 LSB at tt.
+
+**Unequal input nodes.** With 38.2 fF auxiliary units the auxiliary node and H were 1.22 pF while TOP stayed at 800 fF, so the tail's kickback moved TOP about 50% more than INN. The difference depends on the common mode, so the trim found at 0.5 V left every code at tt one LSB low (the conversion run's worst error was exactly 1 LSB). The MSB array now uses the same 38.2 fF unit, with a dummy of two units and a 29 fF plate, so TOP, H and the auxiliary node are all 32 units (1.22 pF) and the kickback is common-mode again. The trim units grew from 1.05 um to 1.30 um to keep plus and minus 24 mV on the larger node. The measured MSB steps are within 0.03 LSB at tt.
+
+## Reference
+
+**Divider ratio.** A 40 um EN switch (22 ohm) moved VCM by 1.1 mV. It was widened to 160 um, which leaves 0.27 to 0.35 mV.
+
+## Logic and cosimulation
+
+**ngspice hang with a wide port.** ngspice 45's Icarus interface passes one 32-bit word per Verilog port and looped forever on an 80-bit output. The cosimulation wrapper has five output ports of at most 32 bits. The SPICE side keeps one input and one output vector.
+
+**Bridge allocation.** One `dac_bridge` with 80 outputs stopped ngspice 45 at parse time with a realloc error. The outputs are split over six bridges.
+
+**Unknown-value check.** Icarus 13's `$isunknown` returned 1 on the 80-bit output concatenation while every bit was 0. The testbench reduces the vector with XOR and compares with `1'bx`.
