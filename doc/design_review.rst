@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - With INN on VCM for the MSBs and the search but on a floating auxiliary array for the LSBs, the input pair's kickback (3 to 16 fC) was cancelled by the trim for one set of decisions only, leaving about 1 LSB of DNL at codes 31/32, 63/64 and 95/96.
      - serious
-     - Each comparator has its own hold node H, released with TOP, so both inputs float on equal capacitance (32 units, 1.22 pF, for TOP, H and the auxiliary node) in every decision and VCM never feeds an evaluating comparator. The mux's turn-on charge is matched too: the H branch opens for the clock before each release of H and closes after it, as an auxiliary array is connected after its reset opens. A copy of the mux's conducting branch (``gate_match``) sits in front of INP, so both gates see the same resistance and local capacitance when the tail kicks them.
+     - Each comparator has its own hold node H, released with TOP, so both inputs float on equal capacitance (32 units, 1.22 pF, for TOP, H and the auxiliary node) in every decision and VCM never feeds an evaluating comparator. The mux's turn-on charge is matched too: the H branch opens for the clock before each release of H and closes after it, as an auxiliary array is connected after its reset opens. A copy of the mux's conducting branch (``gate_match``) sits in front of INP, so both gates see the same resistance and local capacitance when the tail kicks them, and H's bottom plates reach VSS through copies of the auxiliary drivers, so H and an auxiliary node meet the kick with the same impedance.
      - calibration bench: trimmed offset with INN on H and on an auxiliary array, and their difference; convert bench codes rows at every corner.
    * - R2
      - The search tied TOP through a small switch instead of the sampler, so the bootstrapped switch's turn-off pedestal (0.8 to 1.5 LSB) was never trimmed.

@@ -22,11 +22,10 @@ STEP_CLOCKS = 10
 # comparator input noise, from the .noise estimate of the comparator noise bench
 NOISE_VOLTS = 0.26e-3
 
-# Both decks use one solver and one time-step control. XSPICE lowers trtol from 7
-# to 1 in the search deck unless xtrtol is set, and the comparators' decisions
-# then moved by several mV against the staircase deck, which has no XSPICE device.
-SOLVER_OPTIONS = ".option klu trtol=7"
-XSPICE_TRTOL = "set xtrtol=7"
+# Set trtol to 1 in both decks. ngspice lowers it to 1 wherever XSPICE devices
+# sit, as in the search deck and the conversion bench, and the staircase deck,
+# which has none, must decide by the same time-step control.
+SOLVER_OPTIONS = ".option klu trtol=1"
 
 # Search deck. The fifth step's decision lands 8.5 clocks after its release, and
 # the stop time avoids the noise source's 10 ns breakpoints, because one that
@@ -135,7 +134,6 @@ def search_deck(header, netlist, vdd, vref1, vref2, noise=NOISE_VOLTS):
         f".tran 0.1n {SEARCH_STOP:.4e} 0 1n uic",
         ".control",
         "set num_threads=1",
-        XSPICE_TRTOL,
         "set wr_singlescale",
         "set wr_vecnames",
         "run",

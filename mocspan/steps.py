@@ -2,21 +2,18 @@
 
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import convert, waveforms
+from . import waveforms
+from .bench import CLOCK, FIRST_EDGE, ROOT, SimulationError, analog_instance, logic_nets, run_ngspice, supply_lines
 
-ROOT = Path(__file__).resolve().parent.parent
 ASSEMBLIES = ["slice", "channel", "mocspan_analog"]
 TOP_CELL = "mocspan_analog"
 UNITS = 32
-CLOCK = 10e-9
-FIRST_EDGE = 5e-9
 LOGIC_DELAY = 1.0e-9
 EDGE = 100e-12
 BEFORE_EDGE = 0.1e-9
@@ -310,7 +307,7 @@ def settled(clock):
 
 
 def initial_levels():
-    levels = {net: 0 for net in convert.logic_nets()}
+    levels = {net: 0 for net in logic_nets()}
     for channel in range(3):
         levels[f"hrst{channel}"] = 1
         levels[f"sh{channel}"] = 1
@@ -387,7 +384,7 @@ def deck(header, netlist, vdd, vref1, vref2, unit):
     for time, net, level in events:
         changes[net].append((time, level))
 
-    nets = convert.logic_nets()
+    nets = logic_nets()
     saved = sorted({f"v(xanalog.{node})" for node in [*NODES.values(), INN, *MSB_PLATES.values(), *AUX_PLATES.values()]}
                    | {"v(injection)", "v(reference_top)"})
     lines = [
@@ -396,14 +393,7 @@ def deck(header, netlist, vdd, vref1, vref2, unit):
         f'.include "{netlist}"',
         *(f'.include "{ROOT}/spice/{name}.spice"' for name in ASSEMBLIES),
         "",
-        "* supplies and references through the bench's own impedances",
-        f"Vdd vdd 0 {vdd}",
-        f"Vref1 ref1_source 0 {vref1}",
-        "Rref1 ref1_source ref1_wire 10",
-        "Lref1 ref1_wire vref1 1n",
-        f"Vref2 ref2_source 0 {vref2}",
-        "Rref2 ref2_source ref2_wire 10",
-        "Lref2 ref2_wire vref2 1n",
+        *supply_lines(vdd, vref1, vref2),
         "",
         "* input, clock and enable through 50 ohm",
         f"Vin in_source 0 {pwl(vin, 1.0, stop)}",
@@ -427,7 +417,7 @@ def deck(header, netlist, vdd, vref1, vref2, unit):
         "Rreference reference_top 0 1e12",
         f"Xreference reference_top 0 {MIM_MODEL} W={unit.width:.6g} L={unit.length:.6g} MF=1 m=1",
         "",
-        f"xanalog vin vref1 vref2 clk en clkl enl cmp0 cmp1 cmp2 {' '.join(nets)} vdd 0 mocspan_analog",
+        analog_instance(),
         "",
         "* comparator latches start decided",
         ".ic " + " ".join(f"v(xanalog.outp{k})=0 v(xanalog.outn{k})={vdd}" for k in range(3)),
@@ -559,10 +549,10 @@ def main():
     text, steps, saved = deck(header_path, netlist_path, vdd, vref1, vref2, unit_cell)
     (folder / "steps.sp").write_text(text)
     print(f"steps: simulating {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
-    done = subprocess.run(["ngspice", "-b", "-o", "steps.log", "steps.sp"], cwd=folder)
-    log = (folder / "steps.log").read_text(errors="replace") if (folder / "steps.log").exists() else ""
-    if done.returncode != 0 or "simulation(s) aborted" in log or "Timestep too small" in log:
-        print(f"steps: ngspice failed, see {folder / 'steps.log'}", file=sys.stderr)
+    try:
+        run_ngspice(folder, "steps.sp", "steps.log")
+    except SimulationError as error:
+        print(f"steps: {error}", file=sys.stderr)
         return 1
 
     table = waveforms.read_table(folder / "steps.dat", ["v(injection)", "v(reference_top)",

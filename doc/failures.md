@@ -40,7 +40,9 @@ Each entry is a failure met while the blocks were designed, with its cause and t
 
 **Load on the auxiliary node.** The array-steps bench measured 76 fF of comparator gate, mux junctions (all three slices) and routes on the auxiliary node instead of the 50 fF that 25 fF units leave room for, so the node was 33 units and the LSB 3% short (0.5 LSB of ratio error at tt and 0.85 LSB at fast_hot). The auxiliary unit is now 38.2 fF, so 30 units and the measured load make 32 units and one unit is exactly VREF2/32. The hold node follows with 30 of these units and one 25 fF unit. The measured auxiliary steps are now within 0.01 LSB at tt.
 
-**Unequal input nodes.** With 38.2 fF auxiliary units the auxiliary node and H were 1.22 pF while TOP stayed at 800 fF, so the tail's kickback moved TOP about 50% more than INN. The difference depends on the common mode, so the trim found at 0.5 V left every code at tt one LSB low (the conversion run's worst error was exactly 1 LSB). The MSB array now uses the same 38.2 fF unit, with a dummy of two units and a 29 fF plate, so TOP, H and the auxiliary node are all 32 units (1.22 pF) and the kickback is common-mode again. The trim units grew from 1.05 um to 1.30 um to keep plus and minus 24 mV on the larger node. The measured MSB steps are within 0.03 LSB at tt.
+**Unequal input nodes.** With 38.2 fF auxiliary units the auxiliary node and H were 1.22 pF while TOP stayed at 800 fF, so the comparator's inputs no longer floated on equal capacitance. The MSB array now uses the same 38.2 fF unit, with a dummy of two units and a 29 fF plate, so TOP, H and the auxiliary node are all 32 units (1.22 pF). The trim units grew from 1.05 um to 1.30 um to keep plus and minus 24 mV on the larger node. The measured MSB steps are within 0.03 LSB at tt.
+
+**One LSB low at tt.** After the nodes were equal, every code but 0 still came out one LSB low. The kick on INN, read in the conversion run at each decision, was 6 to 9 mV smaller on the H path than on an auxiliary path at the same common mode. An auxiliary array's bottom plates reach VSS or VREF2 through its driver switches, while H's plates were tied straight to VSS, so H looked stiffer to the fast kick and the trim found on H did not hold for the LSB decisions. Each of H's unit groups now reaches VSS through a copy of its auxiliary driver pair, and the 32 levels at tt convert with no error.
 
 ## Reference
 
