@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With 12.5 fF auxiliary units only 25 fF was left for the comparator gate, the muxes and the route, so the LSB came out 4% short.
      - serious
      - The plan's 25 fF units left 50 fF for loads, but the array-steps bench measured 76 fF on the auxiliary node (comparator gate, three slices' muxes, routes). Every array now uses a 38.2 fF unit, so 30 units and the measured load make 32 units, and TOP and H are trimmed to the same 32 units (1.22 pF).
-     - array-steps bench measures every MSB and auxiliary step with the loads connected and the non-MIM share of TOP, H and the auxiliary node; convert codes rows.
+     - ``steps`` bench measures every MSB and auxiliary step with the loads connected, the node totals and the non-MIM share of TOP, H and the auxiliary node; convert codes rows.
    * - R6
      - MIM moves 15 to 20% over the cap corners while parasitics do not, so with more than 3% non-MIM load code 127 moves 0.5 to 0.6 LSB.
      - serious
      - The plan held non-MIM load to 3% of each node. Measured with every load connected it is 5.7% on TOP, 4.2% on H and 6.2% on the auxiliary node at tt, so this fix is not met as written. Because every array now uses the same unit and the nodes carry similar shares, the MSB and LSB steps still track: the array_ratio row holds the MSB B step against 16 auxiliary steps within 0.2 LSB at every corner.
-     - codes rows at slow corners (cap high) and fast_hot (cap low); array-steps bench at the same corners.
+     - codes rows at slow corners (cap high) and fast_hot (cap low); ``steps`` bench and ``array_ratio`` row at the same corners.
    * - R7
      - A slow-corner clock-to-output of 0.76 to 0.85 ns plus the clock tree and analog-side buffers overran the first plan's 1.0 ns logic budget in the low half clock.
      - minor
@@ -61,9 +61,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Capacitor ratios read from the netlist miss the comparator gate, mux junctions and routes on each node; 40 fF extra on the auxiliary node shrinks its steps by 5% and SNDR to about 37 dB while the model still reports 40.5 dB.
      - serious
      - The model must take the steps measured at each corner with every load connected (array-steps bench), not netlist ratios.
-     - array-steps bench; the model row stays pending until the model reads those steps.
+     - ``steps`` bench at every corner and its ``array_ratio`` row (MSB B step against 16 auxiliary steps within 0.2 LSB); the model, not built yet, must read these steps.
    * - S2
      - The auxiliary top plates run to the muxes of all three slices, but wire loads lived only in the leaf cells, so the route between slices (about 40 fF) would vanish after the slice is extracted.
      - serious
      - The top level carries estimated loads for the routes between slices (Cw_auxu, Cw_auxd) and the input route, and keeps them after extraction; the arrays are trimmed with them present.
-     - convert bench and array-steps bench run with these loads.
+     - ``convert`` and ``steps`` benches run with these loads in the top level.

@@ -4,7 +4,7 @@ import os
 import re
 import sys
 import time as clock_time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -44,14 +44,25 @@ SENSE_LEAD = 0.1e-9
 READ_LEAD = 0.2e-9
 FIRST_RELEASE = 2
 SLICE_PERIOD = 3
+ARRAY_SLICE_PERIOD = 5
 ARRAY_PERIOD = 2
 NOMINAL_STEP = 2 * 0.78e-3
 AUX_UNITS = 15
 AUX_TOTAL_UNITS = 32
-COARSE_HALF_WIDTH = 15e-3
-COARSE_LEVELS = 5
-FINE_LEVELS = 5
+COARSE_HALF_WIDTH = 5e-3
+COARSE_LEVELS = 3
+FINE_LEVELS = 3
+# The search keeps a trial bit while most decisions are low, so the trimmed trip
+# lies up to one step above VCM. Centre the staircases half a step up.
+SEARCH_BIAS = NOMINAL_STEP / 2
 CHECK_MARGIN = 1e-3
+
+# Repeated decisions on H. A decision within about 30 uV of the trip can flip
+# with TOP and H unchanged, because the simulator's own error then decides it.
+REPEATS = 6
+MEMORY_HALF_WIDTH = 5e-3
+MEMORY_LEVELS = 9
+MEMORY_OVERLAP = 0.1e-3
 
 ARRAY_OF_SLICE = (0, 1, 0)
 ARRAY_KINDS = {"array_mid": 0, "array_low": -1, "array_high": 1}
@@ -245,44 +256,78 @@ def edge(index):
     return FIRST_EDGE + index * CLOCK
 
 
-def phases(release_edge):
-    """Tracking start, H branch opening, release, connection, array move and return to rest of one decision.
+@dataclass(frozen=True)
+class Phases:
+    track: float
+    opening: float
+    release: float
+    enable: float
+    array_release: float
+    connect: float
+    move: float
+    rest: float
+    edges: tuple
 
-    The slice sees the sequence of a conversion's bit 6: TRACK and HRST at p0's
-    rising edge, SH low from p0's falling edge, release at p1's rising edge, SH,
-    APPLY and CEN at p1's falling edge, decision while p2 is high.
+
+def phases(release_edge, kind="trimmed"):
+    """Switch times and decision edges of one sample.
+
+    Every sample starts as a conversion's does: TRACK and HRST at p0's rising
+    edge, SH low from p0's falling edge, release at p1's rising edge, SH, APPLY
+    and CEN at p1's falling edge, first decision at p2 with INN on H. A sample
+    on H ends there. A sample on an auxiliary array goes on as in the
+    conversion: a second decision on H at p3, ARST low from p3's rising edge,
+    H off, the array on INN and HRST high from p3's falling edge, the array's
+    bits moved ARRAY_MOVE_DELAY later, and the array decision at p4. The MSB
+    array stays at rest, so TOP keeps the sampled level. A repeat sample keeps
+    INN on H and decides REPEATS times from p2 on.
     """
     track = edge(release_edge - 1) + LOGIC_DELAY
     release = edge(release_edge) + LOGIC_DELAY
-    connect = release + CLOCK / 2
-    rest = edge(release_edge + 1) + CLOCK / 2 + LOGIC_DELAY
-    return track, track + CLOCK / 2, release, connect, connect + ARRAY_MOVE_DELAY, rest
+    enable = release + CLOCK / 2
+    if kind == "repeat":
+        rest = edge(release_edge + REPEATS) + CLOCK / 2 + LOGIC_DELAY
+        edges = tuple(release_edge + 1 + index for index in range(REPEATS))
+        return Phases(track, track + CLOCK / 2, release, enable, rest, rest, rest, rest, edges)
+    if kind not in ARRAY_KINDS:
+        rest = edge(release_edge + 1) + CLOCK / 2 + LOGIC_DELAY
+        return Phases(track, track + CLOCK / 2, release, enable, rest, rest, rest, rest, (release_edge + 1,))
+    connect = edge(release_edge + 2) + CLOCK / 2 + LOGIC_DELAY
+    rest = edge(release_edge + 3) + CLOCK / 2 + LOGIC_DELAY
+    return Phases(track, track + CLOCK / 2, release, enable, edge(release_edge + 2) + LOGIC_DELAY, connect,
+                  connect + ARRAY_MOVE_DELAY, rest, (release_edge + 1, release_edge + 2, release_edge + 3))
 
 
-def probe_times(release_edge):
-    """Sense of TOP and INN before the decision edge, INN before the array moves, and the decision read."""
-    _, _, release, _, move, _ = phases(release_edge)
-    decision = edge(release_edge + 1)
-    return release, decision - SENSE_LEAD, move - SENSE_LEAD, decision + CLOCK / 2 - READ_LEAD
+def read_time(decision_edge):
+    return edge(decision_edge) + CLOCK / 2 - READ_LEAD
 
 
 def schedule(requests, first=FIRST_RELEASE):
-    """Release edges for (slice, kind, level, code) requests, kept in their order.
+    """Release edges for (slice, kind, level, code) requests.
 
-    One slice samples per clock, each slice at most every SLICE_PERIOD clocks,
-    and an auxiliary array serves a new decision only after it has been reset.
+    One slice samples per clock. A slice takes a new sample once its last one
+    is back at rest, and an auxiliary array serves a new sample only after half
+    a clock of reset, as in the conversion. Each clock takes the first waiting
+    request that fits, so that H samples fill the gaps that the arrays leave.
     """
-    last_slice, last_array = {}, {}
-    previous = first - 1
+    waiting = list(requests)
+    free_slice, free_array = {}, {}
     plan = []
-    for k, kind, level, code in requests:
-        release = max(previous + 1, last_slice.get(k, first - SLICE_PERIOD) + SLICE_PERIOD)
-        if kind in ARRAY_KINDS:
-            array = ARRAY_OF_SLICE[k]
-            release = max(release, last_array.get(array, first - ARRAY_PERIOD) + ARRAY_PERIOD)
-            last_array[array] = release
-        last_slice[k] = previous = release
-        plan.append(Decision(release, k, kind, level, code))
+    clock = first
+    while waiting:
+        for index, (k, kind, level, code) in enumerate(waiting):
+            on_array = kind in ARRAY_KINDS
+            if clock < free_slice.get(k, first):
+                continue
+            if on_array and clock < free_array.get(ARRAY_OF_SLICE[k], first):
+                continue
+            free_slice[k] = clock + (ARRAY_SLICE_PERIOD if on_array else REPEATS + 2 if kind == "repeat" else SLICE_PERIOD)
+            if on_array:
+                free_array[ARRAY_OF_SLICE[k]] = clock + ARRAY_PERIOD
+            plan.append(Decision(clock, k, kind, level, code))
+            del waiting[index]
+            break
+        clock += 1
     return plan
 
 
@@ -300,10 +345,14 @@ def bank_code(kind, code):
 
 
 def coarse_requests(codes, vref1, vref2):
-    """First staircase: even levels around each prediction, and one decision for each bank step and for TIE."""
-    offsets = np.linspace(-COARSE_HALF_WIDTH, COARSE_HALF_WIDTH, COARSE_LEVELS)
+    """First staircase: even levels around each prediction, and one decision for each bank step and for TIE.
+
+    The trimmed staircase on H comes from the first decisions of the array_mid
+    samples, which sit at the same levels.
+    """
+    offsets = SEARCH_BIAS + np.linspace(-COARSE_HALF_WIDTH, COARSE_HALF_WIDTH, COARSE_LEVELS)
     requests = []
-    for kind in STAIRCASE_KINDS[:1] + ("tie",) + STEP_KINDS + STAIRCASE_KINDS[1:]:
+    for kind in ("tie",) + STEP_KINDS + STAIRCASE_KINDS[1:]:
         steps = offsets if kind in STAIRCASE_KINDS else [0.0]
         for step in steps:
             for k in range(SLICES):
@@ -320,13 +369,18 @@ def fine_levels(lower, upper, count=FINE_LEVELS):
 
 
 def fine_requests(codes, brackets):
-    """Second staircase: levels inside each first bracket, the slices interleaved."""
+    """Second staircase: levels inside each first bracket, the slices interleaved.
+
+    H samples of their own are added only for a slice whose first bracket on H
+    differs from its array_mid bracket.
+    """
     requests = []
-    for kind in STAIRCASE_KINDS:
-        levels = [fine_levels(*brackets[k, kind]) for k in range(SLICES)]
+    for kind in STAIRCASE_KINDS[1:] + STAIRCASE_KINDS[:1]:
         for index in range(FINE_LEVELS):
             for k in range(SLICES):
-                requests.append((k, kind, levels[k][index], codes[k]))
+                if kind == "trimmed" and brackets[k, kind] == brackets[k, "array_mid"]:
+                    continue
+                requests.append((k, kind, fine_levels(*brackets[k, kind])[index], codes[k]))
     return requests
 
 
@@ -350,31 +404,29 @@ def control_waves(plan, vdd):
     codes = {k: [] for k in range(SLICES)}
     for decision in plan:
         k = decision.slice
-        track, opening, release, connect, move, rest = phases(decision.release)
+        times = phases(decision.release, decision.kind)
 
         # Track from the start before a slice's first decision, so that the operating
         # point holds TOP at a defined level rather than a floating one.
-        if not codes[k]:
-            track = 0.0
-        windows[f"{'tie' if decision.kind == 'tie' else 'track'}{k}"].append((track, release))
-        windows[f"hrst{k}"].append((release, rest))
-        windows[f"cen{k}"].append((connect, rest))
+        track = 0.0 if not codes[k] else times.track
+        windows[f"{'tie' if decision.kind == 'tie' else 'track'}{k}"].append((track, times.release))
+        windows[f"hrst{k}"].append((times.release, times.connect))
+        windows[f"cen{k}"].append((times.enable, times.rest))
         if decision.kind != "untrimmed":
-            windows[f"apply{k}"].append((connect, rest))
+            windows[f"apply{k}"].append((times.enable, times.rest))
+        windows[f"sh{k}"].append((times.opening, times.enable))
         if decision.kind in ARRAY_KINDS:
             j = ARRAY_OF_SLICE[k]
-            windows[f"sh{k}"].append((opening, rest))
-            windows[f"s{'ud'[j]}{k}"].append((connect, rest))
-            windows[f"arst{j}"].append((release, rest))
+            windows[f"sh{k}"].append((times.connect, times.rest))
+            windows[f"s{'ud'[j]}{k}"].append((times.connect, times.rest))
+            windows[f"arst{j}"].append((times.array_release, times.rest))
             direction = ARRAY_KINDS[decision.kind]
             if direction:
                 for bit in range(4):
-                    windows[f"a{'u' if direction > 0 else 'd'}{j}_{bit}"].append((move, rest))
-        else:
-            windows[f"sh{k}"].append((opening, connect))
+                    windows[f"a{'u' if direction > 0 else 'd'}{j}_{bit}"].append((times.move, times.rest))
 
         # move the bank's code after the previous decision, while APPLY is low and before TOP tracks
-        codes[k].append((rest + INPUT_DELAY, decision.code))
+        codes[k].append((times.rest + INPUT_DELAY, decision.code))
 
     waves = {}
     for net in logic_nets():
@@ -400,13 +452,13 @@ def input_wave(plan):
     """VIN points: each level from just after the previous release until just after its own."""
     points = [(0.0, plan[0].level)]
     for previous, decision in zip(plan, plan[1:]):
-        when = phases(previous.release)[2] + INPUT_DELAY
+        when = phases(previous.release, previous.kind).release + INPUT_DELAY
         points += [(when, points[-1][1]), (when + EDGE_TIME, decision.level)]
     return points
 
 
 def staircase_stop(plan):
-    return phases(plan[-1].release)[5] + 1e-9
+    return max(phases(decision.release, decision.kind).rest for decision in plan) + 1e-9
 
 
 def staircase_saved():
@@ -465,23 +517,42 @@ class Reading:
     vcm: float
     top_minus_inn: float
     array_shift: float
+    on_h: tuple = ()
+
+
+def read_output(waves, k, when, vdd, what):
+    output = float(waveforms.value_at(waves["time"], waves[f"cmp{k}"], when))
+    if abs(output - vdd / 2) < vdd / 4:
+        raise MeasurementError(f"slice {k} {what}: comparator undecided")
+    return output > vdd / 2
 
 
 def read_decisions(waves, plan, vdd):
-    """Decision, VCM at release, TOP - INN before the decision and INN moved by the array, for each decision."""
+    """Decision, VCM at release, TOP - INN before the decision and INN moved by the array, for each sample.
+
+    A sample on an auxiliary array also keeps its two decisions on H, each as
+    (TOP - INN, decided high).
+    """
     time = waves["time"]
     readings = []
     for decision in plan:
         k = decision.slice
-        release, sense, before, read = probe_times(decision.release)
-        output = float(waveforms.value_at(time, waves[f"cmp{k}"], read))
-        if abs(output - vdd / 2) < vdd / 4:
-            raise MeasurementError(f"slice {k} {decision.kind}: comparator undecided at {decision.level:.6f} V")
+        times = phases(decision.release, decision.kind)
+        what = f"{decision.kind} at {decision.level:.6f} V"
+        on_h = []
+        for decision_edge in times.edges[:-1]:
+            sense = edge(decision_edge) - SENSE_LEAD
+            difference = float(waveforms.value_at(time, waves[f"top{k}"] - waves[f"inn{k}"], sense))
+            on_h.append((difference, read_output(waves, k, read_time(decision_edge), vdd, what)))
+        sense = edge(times.edges[-1]) - SENSE_LEAD
         inn = float(waveforms.value_at(time, waves[f"inn{k}"], sense))
         top = float(waveforms.value_at(time, waves[f"top{k}"], sense))
-        shift = inn - float(waveforms.value_at(time, waves[f"inn{k}"], before)) if decision.kind in ARRAY_KINDS else 0.0
-        readings.append(Reading(decision, output > vdd / 2, float(waveforms.value_at(time, waves["vcm"], release)),
-                                top - inn, shift))
+        shift = 0.0
+        if decision.kind in ARRAY_KINDS:
+            shift = inn - float(waveforms.value_at(time, waves[f"inn{k}"], times.move - SENSE_LEAD))
+        high = read_output(waves, k, read_time(times.edges[-1]), vdd, what)
+        readings.append(Reading(decision, high, float(waveforms.value_at(time, waves["vcm"], times.release)),
+                                top - inn, shift, tuple(on_h)))
     return readings
 
 
@@ -494,10 +565,12 @@ def staircase_waves(table):
     return waves
 
 
-def trip_bracket(steps):
+def trip_bracket(steps, overlap=0.0):
     """Highest level decided low and lowest level decided high, from (level, decided high) steps.
 
-    Fails when every step fell on one side, because the trip then lies beyond the levels tried.
+    Fails when every step fell on one side, because the trip then lies beyond
+    the levels tried. Decisions that contradict each other over at most overlap
+    mark the trip itself, and their span is returned as the bracket.
     """
     if not steps:
         raise MeasurementError("no decisions")
@@ -507,7 +580,9 @@ def trip_bracket(steps):
         raise MeasurementError("trip beyond the levels tried")
     lower, upper = max(below), min(above)
     if upper <= lower:
-        raise MeasurementError("decisions do not bracket one trip level")
+        if overlap <= 0 or lower - upper > overlap:
+            raise MeasurementError("decisions do not bracket one trip level")
+        return upper, lower
     return lower, upper
 
 
@@ -522,10 +597,79 @@ def input_offset(trip, vcm, shift=0.0):
     return trip - vcm - shift
 
 
+def first_on_h(readings):
+    """The readings with each array_mid sample's first decision on H added as a trimmed one."""
+    added = []
+    for reading in readings:
+        if reading.decision.kind == "array_mid":
+            if len(reading.on_h) != 2:
+                raise MeasurementError(f"slice {reading.decision.slice} array_mid: no decisions on H")
+            difference, high = reading.on_h[0]
+            added.append(Reading(replace(reading.decision, kind="trimmed"), high, reading.vcm, difference, 0.0))
+    return list(readings) + added
+
+
+def memory_effect(readings, k):
+    """Trip in TOP - INN of a slice's first and second decisions on H in its array_mid samples.
+
+    The second decision sees the same TOP and H one clock after the first, so a
+    difference between the two trips is what the previous decision leaves behind.
+    """
+    samples = [reading for reading in readings if reading.decision.slice == k and reading.decision.kind == "array_mid"]
+    trips = []
+    for index in range(2):
+        steps = [reading.on_h[index] for reading in samples]
+        lower, upper = trip_bracket(steps)
+        trips.append(((lower + upper) / 2, (upper - lower) / 2))
+    return trips
+
+
+def sweep_order(count):
+    """Indices of count sorted levels: the even ones rising, then the odd ones falling."""
+    return list(range(0, count, 2)) + list(range(1, count, 2))[::-1]
+
+
+def memory_requests(codes, vref1):
+    """Repeated decisions on H at levels around the trimmed trip, the slices interleaved.
+
+    Every other level is taken going up, the rest coming down, so that the
+    trip is crossed once after a low decision and once after a high one.
+    """
+    offsets = SEARCH_BIAS + np.linspace(-MEMORY_HALF_WIDTH, MEMORY_HALF_WIDTH, MEMORY_LEVELS)
+    order = sweep_order(MEMORY_LEVELS)
+    return [(k, "repeat", float(vref1 / 2 + offsets[index]), codes[k]) for index in order for k in range(SLICES)]
+
+
+def trips_after(readings, k):
+    """Trip in TOP - INN of a slice's repeated decisions, after a low and after a high decision.
+
+    Each repeat sample decides REPEATS times at one TOP and H. A sample's first
+    decision follows the last one of the slice's previous sample.
+    """
+    after = {False: [], True: []}
+    samples = sorted((reading for reading in readings
+                      if reading.decision.slice == k and reading.decision.kind == "repeat"),
+                     key=lambda reading: reading.decision.release)
+    previous = None
+    for reading in samples:
+        for difference, high in list(reading.on_h) + [(reading.top_minus_inn, reading.high)]:
+            if previous is not None:
+                after[previous].append((difference, high))
+            previous = high
+    trips = []
+    for previous in (False, True):
+        try:
+            lower, upper = trip_bracket(after[previous], MEMORY_OVERLAP)
+        except MeasurementError as error:
+            raise MeasurementError(f"slice {k} after a {'high' if previous else 'low'} decision: {error}") from None
+        trips.append(((lower + upper) / 2, (upper - lower) / 2))
+    return trips
+
+
 def brackets_of(readings):
     """Trip bracket of each (slice, kind) that runs a staircase."""
     found = {}
-    for reading in readings:
+    for reading in first_on_h(readings):
         if reading.decision.kind in STAIRCASE_KINDS:
             found.setdefault((reading.decision.slice, reading.decision.kind), []).append(
                 (reading.decision.level, reading.high))
@@ -559,7 +703,7 @@ def slice_offsets(readings, k):
     so the untrimmed and code 0 and 31 offsets follow from that trip and the step
     each of those decisions measured on TOP. Their own decisions must agree.
     """
-    mine = [reading for reading in readings if reading.decision.slice == k]
+    mine = [reading for reading in first_on_h(readings) if reading.decision.slice == k]
     offsets, widths = {}, {}
     for kind in STAIRCASE_KINDS:
         chosen = [reading for reading in mine if reading.decision.kind == kind]
@@ -642,11 +786,23 @@ def simulate_staircases(folder, header, netlist, vdd, vref1, vref2, codes):
     brackets = brackets_of(coarse)
     print(f"calibration: coarse staircase done, {len(coarse)} decisions", flush=True)
     fine = run_staircase(folder, header, netlist, vdd, vref1, vref2, schedule(fine_requests(codes, brackets)), "fine")
+    print(f"calibration: fine staircase done, {len(fine)} decisions", flush=True)
     results = [slice_offsets(coarse + fine, k) for k in range(SLICES)]
     for k, result in enumerate(results):
         for kind, offset in result.offsets.items():
             print(f"calibration: slice {k} {kind}: offset {offset * 1e3:+.3f} mV "
                   f"within {result.half_widths[kind] * 1e3:.3f} mV", flush=True)
+
+    # compare the first and second decisions on H
+    for k in range(SLICES):
+        try:
+            (first, first_width), (second, second_width) = memory_effect(coarse + fine, k)
+        except MeasurementError as error:
+            print(f"calibration: slice {k} second decision on H: {error}")
+            continue
+        print(f"calibration: slice {k} trip in TOP - H {first * 1e3:+.2f} mV (within {first_width * 1e3:.2f}) "
+              f"at the first decision, {second * 1e3:+.2f} mV (within {second_width * 1e3:.2f}) at the second, "
+              f"second less first {(second - first) * 1e3:+.2f} mV", flush=True)
     return results
 
 
@@ -691,6 +847,17 @@ def figures(codes, vcm, differences, results, lsb):
     return result, residuals
 
 
+def simulate_memory(folder, header, netlist, vdd, vref1, vref2, codes):
+    readings = run_staircase(folder, header, netlist, vdd, vref1, vref2, schedule(memory_requests(codes, vref1)), "memory")
+    for k in range(SLICES):
+        (after_low, low_width), (after_high, high_width) = trips_after(readings, k)
+        print(f"calibration: slice {k} trip in TOP - H {after_low * 1e3:+.2f} mV (within {low_width * 1e3:.2f}) "
+              f"after a low decision, {after_high * 1e3:+.2f} mV (within {high_width * 1e3:.2f}) after a high one, "
+              f"memory {(after_high - after_low) * 1e3:+.2f} mV within {(low_width + high_width) * 1e3:.2f}", flush=True)
+        print(f"memory_mv_slice{k} = {(after_high - after_low) * 1e3:.6g}")
+        print(f"memory_within_mv_slice{k} = {(low_width + high_width) * 1e3:.6g}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -708,6 +875,13 @@ def main():
         start = clock_time.monotonic()
         codes, vcm, differences, search_brackets = simulate_search(folder, header, netlist, vdd, vref1, vref2)
         print(f"calibration: codes {codes} after {clock_time.monotonic() - start:.0f} s", flush=True)
+
+        # The repeated decisions are a design check outside sign-off, because they double the run.
+        if "--memory" in sys.argv[1:]:
+            print("calibration: repeated decisions on H", flush=True)
+            simulate_memory(folder, header, netlist, vdd, vref1, vref2, codes)
+            print(f"calibration: done after {clock_time.monotonic() - start:.0f} s", flush=True)
+            return 0
 
         print("calibration: offset staircases", flush=True)
         results = simulate_staircases(folder, header, netlist, vdd, vref1, vref2, codes)

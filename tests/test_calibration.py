@@ -61,7 +61,8 @@ def test_both_decks_share_solver_settings():
     plan = calibration.schedule([(0, "trimmed", 0.5, 16)])
     staircase = calibration.staircase_deck("h.spice", "n.spice", VDD, 1.0, 0.25, plan, "coarse")
     assert calibration.SOLVER_OPTIONS in search and calibration.SOLVER_OPTIONS in staircase
-    assert calibration.XSPICE_TRTOL in search
+    assert "trtol=1" in calibration.SOLVER_OPTIONS and "xtrtol" not in search + staircase
+    assert search.count(".tran 0.1n ") == 1 and staircase.count(".tran 0.1n ") == 1
     assert "uic" in search and "uic" not in staircase
     assert ".ic v(xanalog.outp0)=0 v(xanalog.outn0)=1.8" in staircase
     supplies = "\n".join(calibration.supply_lines(VDD, 1.0, 0.25))
@@ -202,18 +203,46 @@ def test_array_and_untrimmed_and_tie_controls():
     plan = calibration.schedule([(2, "array_low", 0.38, 16), (1, "untrimmed", 0.5, 16), (0, "tie", 0.5, 16)])
     waves = calibration.control_waves(plan, VDD)
     array, untrimmed, tie = plan
-    _, _, release, connect, move, rest = calibration.phases(array.release)
-    middle = (connect + 0.3e-9 + rest) / 2
+    times = calibration.phases(array.release, array.kind)
+    middle = (times.connect + 0.3e-9 + times.rest) / 2
     assert level_at(waves["sh2"], middle) == 0
     assert level_at(waves["su2"], middle) == VDD and level_at(waves["sd2"], middle) == 0
     assert level_at(waves["arst0"], middle) == 0 and level_at(waves["arst1"], middle) == VDD
-    assert level_at(waves["ad0_3"], move + 0.3e-9) == VDD and level_at(waves["au0_3"], move + 0.3e-9) == 0
-    assert level_at(waves["ad0_0"], move - 0.1e-9) == 0
-    connect = calibration.phases(untrimmed.release)[3]
-    assert level_at(waves["cen1"], connect + 1e-9) == VDD and level_at(waves["apply1"], connect + 1e-9) == 0
-    track, _, release, *_ = calibration.phases(tie.release)
-    assert level_at(waves["tie0"], track + 1e-9) == VDD and level_at(waves["track0"], track + 1e-9) == 0
-    assert level_at(waves["tie0"], release + 1e-9) == 0
+    assert level_at(waves["ad0_3"], times.move + 0.3e-9) == VDD and level_at(waves["au0_3"], times.move + 0.3e-9) == 0
+    assert level_at(waves["ad0_0"], times.move - 0.1e-9) == 0
+    enable = calibration.phases(untrimmed.release).enable
+    assert level_at(waves["cen1"], enable + 1e-9) == VDD and level_at(waves["apply1"], enable + 1e-9) == 0
+    times = calibration.phases(tie.release)
+    assert level_at(waves["tie0"], times.track + 1e-9) == VDD and level_at(waves["track0"], times.track + 1e-9) == 0
+    assert level_at(waves["tie0"], times.release + 1e-9) == 0
+
+
+def test_array_sample_follows_conversion():
+    print("checking an array sample's controls against the conversion's p0 to p4")
+    plan = calibration.schedule([(1, "array_high", 0.62, 16)])
+    waves = calibration.control_waves(plan, VDD)
+    p1 = calibration.edge(plan[0].release)
+    delay = calibration.LOGIC_DELAY
+    settled = delay + 0.2e-9
+
+    def at(net, when):
+        return level_at(waves[net], when)
+
+    times = calibration.phases(plan[0].release, "array_high")
+    assert times.edges == (plan[0].release + 1, plan[0].release + 2, plan[0].release + 3)
+    # H on INN and CEN from p1's falling edge, for the decisions at p2 and p3
+    for when in (p1 + 5e-9 + settled, p1 + 20e-9 - 0.1e-9):
+        assert (at("sh1", when), at("sd1", when), at("cen1", when), at("hrst1", when)) == (VDD, 0, VDD, 0)
+    # array D out of reset from p3's rising edge, its bits still at rest
+    assert at("arst1", p1 + 20e-9 + delay - 0.1e-9) == VDD and at("arst1", p1 + 20e-9 + settled) == 0
+    assert at("au1_3", p1 + 25e-9 + delay - 0.1e-9) == 0
+    # from p3's falling edge INN on array D and H in reset
+    for when in (p1 + 25e-9 + settled, p1 + 35e-9 - 0.1e-9):
+        assert (at("sh1", when), at("sd1", when), at("su1", when), at("hrst1", when)) == (0, VDD, 0, VDD)
+    # all four up bits moved before p4, CEN held through p4's high phase
+    assert at("au1_0", times.move + 0.3e-9) == VDD and at("ad1_0", times.move + 0.3e-9) == 0
+    assert at("cen1", p1 + 35e-9 - 0.1e-9) == VDD and at("cen1", p1 + 35e-9 + settled) == 0
+    assert at("arst0", p1 + 25e-9) == VDD and at("arst1", times.rest + 0.3e-9) == VDD
 
 
 def test_later_decisions_track_for_one_clock():
@@ -221,29 +250,40 @@ def test_later_decisions_track_for_one_clock():
     plan = calibration.schedule([(0, "trimmed", 0.5, 16), (0, "trimmed", 0.5, 16)])
     waves = calibration.control_waves(plan, VDD)
     first, second = plan
-    assert level_at(waves["track0"], calibration.phases(first.release)[3]) == 0
-    track, _, release, *_ = calibration.phases(second.release)
-    assert level_at(waves["track0"], track - 0.1e-9) == 0
-    assert level_at(waves["track0"], track + 0.3e-9) == VDD and level_at(waves["track0"], release + 0.3e-9) == 0
+    assert level_at(waves["track0"], calibration.phases(first.release).enable) == 0
+    times = calibration.phases(second.release)
+    assert level_at(waves["track0"], times.track - 0.1e-9) == 0
+    assert level_at(waves["track0"], times.track + 0.3e-9) == VDD
+    assert level_at(waves["track0"], times.release + 0.3e-9) == 0
 
 
 def test_schedule_spacing():
     print("scheduling decisions by slice and array")
-    requests = [(k, kind, 0.5, 16) for kind in ("trimmed", "array_mid", "array_high") for _ in range(3) for k in range(3)]
+    requests = [(k, kind, 0.5 + 0.001 * k, 16) for kind in ("trimmed", "array_mid", "array_high")
+                for _ in range(3) for k in range(3)]
     plan = calibration.schedule(requests)
-    assert [(decision.slice, decision.kind) for decision in plan] == [(k, kind) for k, kind, _, _ in requests]
+    assert sorted((d.slice, d.kind, d.level) for d in plan) == sorted((k, kind, level) for k, kind, level, _ in requests)
     releases = [decision.release for decision in plan]
     assert releases[0] == calibration.FIRST_RELEASE and min(np.diff(releases)) >= 1
     for k in range(3):
-        mine = [decision.release for decision in plan if decision.slice == k]
-        assert min(np.diff(mine)) >= 3
+        mine = [decision for decision in plan if decision.slice == k]
+        for before, after in zip(mine, mine[1:]):
+            assert after.release - before.release >= (5 if before.kind.startswith("array") else 3)
+            assert calibration.phases(before.release, before.kind).rest < calibration.phases(after.release).track
     for j in (0, 1):
         uses = [decision.release for decision in plan
                 if decision.kind.startswith("array") and calibration.ARRAY_OF_SLICE[decision.slice] == j]
         assert min(np.diff(uses)) >= 2
-    # H decisions run one a clock, array decisions three in four clocks
+    # H decisions run one a clock, then each slice takes an array sample every five clocks
     assert releases[8] - releases[0] == 8
-    assert releases[-1] - releases[9] > 17 * 4 / 3 - 2
+    assert releases[-1] - releases[9] == 5 * 5 + 2
+
+
+def test_schedule_fills_gaps_with_later_requests():
+    print("scheduling an H decision into a gap that the arrays leave")
+    requests = [(0, "array_mid", 0.5, 16), (2, "array_mid", 0.5, 16), (2, "trimmed", 0.5, 16)]
+    plan = calibration.schedule(requests)
+    assert [(d.slice, d.kind, d.release) for d in plan] == [(0, "array_mid", 2), (2, "trimmed", 3), (2, "array_mid", 6)]
 
 
 def test_input_levels_hold_through_tracking():
@@ -252,8 +292,8 @@ def test_input_levels_hold_through_tracking():
     plan = calibration.schedule(requests)
     points = calibration.input_wave(plan)
     for decision in plan:
-        track, _, release, *_ = calibration.phases(decision.release)
-        for when in np.linspace(track + calibration.INPUT_DELAY + 0.2e-9, release, 5):
+        times = calibration.phases(decision.release)
+        for when in np.linspace(times.track + calibration.INPUT_DELAY + 0.2e-9, times.release, 5):
             assert level_at(points, when) == pytest.approx(decision.level)
 
 
@@ -262,8 +302,8 @@ def test_code_moves_only_between_a_slices_decisions():
     plan = calibration.schedule([(0, "trimmed", 0.5, 9), (0, "code0", 0.52, 0), (0, "code31", 0.47, 31)])
     waves = calibration.control_waves(plan, VDD)
     for decision in plan:
-        track, _, release, connect, _, rest = calibration.phases(decision.release)
-        for when in (track, release, connect + 1e-9, rest - 0.1e-9):
+        times = calibration.phases(decision.release)
+        for when in (times.track, times.release, times.enable + 1e-9, times.rest - 0.1e-9):
             code = sum(int(level_at(waves[f"t0_{bit}"], when) > VDD / 2) << bit for bit in range(5))
             assert code == decision.code
 
@@ -296,6 +336,11 @@ def test_trip_outside_levels_fails():
         calibration.trip_level([])
     with pytest.raises(calibration.MeasurementError):
         calibration.trip_level([(0.50, True), (0.49, False), (0.48, True)])
+    with pytest.raises(calibration.MeasurementError):
+        calibration.trip_bracket([(0.5, True), (0.5, False)])
+    assert calibration.trip_bracket([(0.4999, True), (0.5, False), (0.51, True)], 0.2e-3) == (0.4999, 0.5)
+    with pytest.raises(calibration.MeasurementError):
+        calibration.trip_bracket([(0.4997, True), (0.5, False), (0.51, True)], 0.2e-3)
 
 
 def test_offset_sign():
@@ -305,8 +350,11 @@ def test_offset_sign():
     assert calibration.input_offset(0.385, 0.5, -0.117) == pytest.approx(2e-3)
 
 
-def staircase_record(plan, high_of, vcm=0.499, top_minus_inn=None, shift=-0.117, undecided=()):
-    """Waveforms as the staircase deck saves them, for decisions given by high_of(decision)."""
+def staircase_record(plan, high_of, vcm=0.499, top_minus_inn=None, shift=-0.117, undecided=(), on_h=None):
+    """Waveforms as the staircase deck saves them, for decisions given by high_of(decision).
+
+    on_h(decision) gives the two decisions on H of an array sample, low and high when omitted.
+    """
     time = np.arange(0, calibration.staircase_stop(plan) + 1e-9, 0.05e-9)
     waves = {"time": time, "vcm": np.full_like(time, vcm)}
     for k in range(3):
@@ -315,16 +363,22 @@ def staircase_record(plan, high_of, vcm=0.499, top_minus_inn=None, shift=-0.117,
         waves[f"inn{k}"] = np.full_like(time, vcm)
     for index, decision in enumerate(plan):
         k = decision.slice
-        _, _, release, connect, move, rest = calibration.phases(decision.release)
-        inside = (time > connect) & (time < rest)
+        times = calibration.phases(decision.release, decision.kind)
         level = VDD / 2 if index in undecided else VDD * high_of(decision)
-        waves[f"cmp{k}"][(time > calibration.edge(decision.release + 1) + 1e-9) & (time < rest)] = level
+        last = calibration.edge(times.edges[-1])
+        waves[f"cmp{k}"][(time > last + 1e-9) & (time < times.rest)] = level
         difference = top_minus_inn(decision) if top_minus_inn else decision.level - vcm
         if decision.kind.startswith("array"):
-            waves[f"inn{k}"][(time > move) & (time < rest)] = vcm + shift
-            waves[f"top{k}"][inside] = vcm + shift + difference
+            first, second = on_h(decision) if on_h else (False, True)
+            waves[f"cmp{k}"][(time > last - 19e-9) & (time < last - 10e-9)] = VDD * first
+            waves[f"cmp{k}"][(time > last - 9e-9) & (time < last)] = VDD * second
+            inside = (time > times.enable) & (time < times.rest)
+            waves[f"top{k}"][inside] = vcm + 0.1 + difference
+            waves[f"inn{k}"][(time > times.enable) & (time < times.connect)] = vcm + 0.1
+            waves[f"inn{k}"][(time > times.move) & (time < times.rest)] = vcm + shift
+            waves[f"top{k}"][(time > times.move) & (time < times.rest)] = vcm + shift + difference
         else:
-            waves[f"top{k}"][inside] = vcm + difference
+            waves[f"top{k}"][(time > times.enable) & (time < times.rest)] = vcm + difference
     return waves
 
 
@@ -332,12 +386,26 @@ def test_decisions_read_from_waveforms():
     print("reading decisions, TOP - INN and the array's step")
     plan = calibration.schedule([(0, "trimmed", 0.503, 16), (1, "array_low", 0.38, 16), (2, "trimmed", 0.497, 16)])
     waves = staircase_record(plan, lambda decision: decision.level > 0.5)
-    readings = calibration.read_decisions(waves, plan, VDD)
+    readings = sorted(calibration.read_decisions(waves, plan, VDD), key=lambda reading: reading.decision.slice)
     assert [reading.high for reading in readings] == [True, False, False]
     assert readings[0].top_minus_inn == pytest.approx(0.004)
     assert readings[2].top_minus_inn == pytest.approx(-0.002)
     assert readings[1].array_shift == pytest.approx(-0.117) and readings[0].array_shift == 0.0
     assert readings[1].vcm == pytest.approx(0.499)
+    assert readings[0].on_h == ()
+    assert [high for _, high in readings[1].on_h] == [False, True]
+    assert [difference for difference, _ in readings[1].on_h] == pytest.approx([-0.119, -0.119])
+
+
+def test_undecided_decision_on_h_fails():
+    print("reading an array sample whose second decision on H is metastable")
+    plan = calibration.schedule([(1, "array_mid", 0.5, 16)])
+    waves = staircase_record(plan, lambda decision: True)
+    last = calibration.edge(calibration.phases(plan[0].release, "array_mid").edges[-1])
+    time = waves["time"]
+    waves["cmp1"][(time > last - 9e-9) & (time < last)] = VDD / 2
+    with pytest.raises(calibration.MeasurementError):
+        calibration.read_decisions(waves, plan, VDD)
 
 
 def test_undecided_or_missing_decision_fails():
@@ -352,21 +420,26 @@ def test_undecided_or_missing_decision_fails():
         calibration.read_decisions(waves, plan, VDD)
 
 
-def ideal_slice(k, trip, steps, vcm=0.499, array_trip=None, tie_step=None):
+def ideal_slice(k, trip, steps, vcm=0.499, array_trip=None, tie_step=None, memory=0.0, kinds=None):
     """Readings of an ideal comparator that trips at TOP - INN = trip.
 
-    steps maps a kind to what sampling and the bank add to TOP - INN.
+    steps maps a kind to what sampling and the bank add to TOP - INN. The second
+    decision on H of an array sample trips memory higher than the first.
     """
     readings = []
     levels = np.linspace(-6e-3, 6e-3, 25)
-    for kind in ("trimmed", "array_mid", "array_low", "array_high"):
+    for kind in kinds or ("trimmed", "array_mid", "array_low", "array_high"):
         shift = {"array_low": -0.117, "array_high": 0.117}.get(kind, 0.0)
         own_trip = trip if kind == "trimmed" or array_trip is None else array_trip
         for offset in levels:
             level = vcm + shift + offset
             difference = level - vcm - shift + steps["trimmed"]
             decision = Decision(0, k, kind, float(level), 16)
-            readings.append(Reading(decision, bool(difference > own_trip), vcm, float(difference), shift))
+            on_h = ()
+            if kind.startswith("array"):
+                on_h_difference = float(level - vcm + steps["trimmed"])
+                on_h = ((on_h_difference, on_h_difference > trip), (on_h_difference, on_h_difference > trip + memory))
+            readings.append(Reading(decision, bool(difference > own_trip), vcm, float(difference), shift, on_h))
     for kind in ("untrimmed", "code0", "code31"):
         level = vcm + 0.004
         difference = level - vcm + steps[kind]
@@ -488,8 +561,9 @@ def test_coarse_and_fine_plans_cover_every_measurement():
     requests = calibration.coarse_requests(codes, 1.0, 0.25)
     for k in range(3):
         kinds = [kind for slice_index, kind, _, _ in requests if slice_index == k]
-        for kind in calibration.STAIRCASE_KINDS:
+        for kind in calibration.STAIRCASE_KINDS[1:]:
             assert kinds.count(kind) == calibration.COARSE_LEVELS
+        assert "trimmed" not in kinds
         for kind in calibration.STEP_KINDS + ("tie",):
             assert kinds.count(kind) == 1
     code0 = [request for request in requests if request[:2] == (0, "code0")][0]
@@ -497,11 +571,117 @@ def test_coarse_and_fine_plans_cover_every_measurement():
     code31 = [request for request in requests if request[:2] == (1, "code31")][0]
     assert code31[2] == pytest.approx(0.5 - 22 * calibration.NOMINAL_STEP) and code31[3] == 31
     low = [level for k, kind, level, _ in requests if (k, kind) == (2, "array_low")]
-    assert np.mean(low) == pytest.approx(0.5 - 0.25 * 15 / 32)
+    assert np.mean(low) == pytest.approx(0.5 - 0.25 * 15 / 32 + calibration.NOMINAL_STEP / 2)
+    middle = sorted(level for k, kind, level, _ in requests if (k, kind) == (1, "array_mid"))
+    assert middle == pytest.approx([0.5 + 0.78e-3 - 5e-3, 0.5 + 0.78e-3, 0.5 + 0.78e-3 + 5e-3])
 
     brackets = {(k, kind): (0.49 + 0.001 * k, 0.497 + 0.001 * k) for k in range(3) for kind in calibration.STAIRCASE_KINDS}
+    brackets[1, "trimmed"] = (0.495, 0.5)
     fine = calibration.fine_requests(codes, brackets)
-    assert len(fine) == 3 * 4 * calibration.FINE_LEVELS
+    assert len(fine) == (3 * 3 + 1) * calibration.FINE_LEVELS
+    assert {k for k, kind, _, _ in fine if kind == "trimmed"} == {1}
     for k, kind, level, code in fine:
         lower, upper = brackets[k, kind]
         assert lower < level < upper and code == codes[k]
+
+
+def test_first_decisions_on_h_join_the_trimmed_staircase():
+    print("adding the array samples' first decisions on H to the trimmed staircase")
+    readings = ideal_slice(0, 2.0e-3, STEPS, kinds=("array_mid", "array_low", "array_high"))
+    result = calibration.slice_offsets(readings, 0)
+    assert result.offsets["trimmed"] == pytest.approx(1.0e-3, abs=0.3e-3)
+    added = [reading for reading in calibration.first_on_h(readings) if reading.decision.kind == "trimmed"]
+    assert len(added) == 25 and all(reading.array_shift == 0.0 for reading in added)
+    broken = [Reading(reading.decision, reading.high, reading.vcm, reading.top_minus_inn, reading.array_shift, ())
+              for reading in readings]
+    with pytest.raises(calibration.MeasurementError):
+        calibration.first_on_h(broken)
+
+
+def test_memory_effect_known_answer():
+    print("measuring the second decision's trip against the first")
+    for memory in (1.5e-3, -1.5e-3):
+        (first, first_width), (second, second_width) = calibration.memory_effect(
+            ideal_slice(2, 2.0e-3, STEPS, memory=memory), 2)
+        assert first == pytest.approx(2.0e-3, abs=0.3e-3) and first_width == pytest.approx(0.25e-3)
+        assert second - first == pytest.approx(memory, abs=0.5e-3)
+    trips = calibration.memory_effect(ideal_slice(2, 2.0e-3, STEPS), 2)
+    assert trips[0] == pytest.approx(trips[1])
+    with pytest.raises(calibration.MeasurementError):
+        calibration.memory_effect(ideal_slice(2, 2.0e-3, STEPS), 1)
+    with pytest.raises(calibration.MeasurementError):
+        calibration.memory_effect(ideal_slice(2, 20e-3, STEPS), 2)
+
+
+def test_repeat_sample_controls():
+    print("checking a repeat sample's six decisions on H")
+    plan = calibration.schedule([(0, "repeat", 0.5, 16), (0, "repeat", 0.501, 16)])
+    waves = calibration.control_waves(plan, VDD)
+    first, second = plan
+    times = calibration.phases(first.release, "repeat")
+    assert times.edges == tuple(range(first.release + 1, first.release + 1 + calibration.REPEATS))
+    last = calibration.edge(times.edges[-1])
+    assert level_at(waves["cen0"], last + 1e-9) == VDD and level_at(waves["cen0"], times.rest + 0.3e-9) == 0
+    assert level_at(waves["sh0"], last) == VDD and level_at(waves["su0"], last) == 0
+    assert level_at(waves["hrst0"], last) == 0
+    assert second.release - first.release == calibration.REPEATS + 2
+    assert times.rest < calibration.phases(second.release).track
+
+
+def repeat_readings(k, trip, memory, levels):
+    """Repeat samples of a comparator that trips memory / 2 higher after a high decision, lower after a low.
+
+    The samples take the levels in the order given, one every eight clocks.
+    """
+    readings, previous = [], False
+    for index, level in enumerate(levels):
+        decisions = []
+        for _ in range(calibration.REPEATS):
+            previous = bool(level > trip + (memory / 2 if previous else -memory / 2))
+            decisions.append((float(level), previous))
+        difference, high = decisions[-1]
+        readings.append(Reading(Decision(2 + 8 * index, k, "repeat", 0.5 + level, 16), high, 0.5, difference, 0.0,
+                                tuple(decisions[:-1])))
+    return readings[::-1]
+
+
+def test_trips_after_known_answer():
+    print("measuring the trip after a low and after a high decision")
+    ordered = np.linspace(-6e-3, 6e-3, 49)
+    levels = [ordered[index] for index in calibration.sweep_order(49)]
+    for memory in (2e-3, -2e-3):
+        readings = repeat_readings(1, 1e-3, memory, levels) + repeat_readings(0, -3e-3, 0.0, levels)
+        (after_low, low_width), (after_high, high_width) = calibration.trips_after(readings, 1)
+        assert after_low == pytest.approx(1e-3 - memory / 2, abs=0.3e-3)
+        assert after_high == pytest.approx(1e-3 + memory / 2, abs=0.3e-3)
+        assert low_width < 0.26e-3 and high_width < 0.26e-3
+        (after_low, low_width), (after_high, high_width) = calibration.trips_after(readings, 0)
+        assert after_low == pytest.approx(-3e-3, abs=0.3e-3) and after_high == pytest.approx(-3e-3, abs=0.3e-3)
+        assert low_width < 0.26e-3 and high_width < 0.26e-3
+    with pytest.raises(calibration.MeasurementError):
+        calibration.trips_after(repeat_readings(1, 1e-3, 2e-3, levels), 2)
+
+    # a flip at one TOP - H marks the trip; one 0.2 mV against the rest does not
+    readings = repeat_readings(1, 1e-3, 0.0, levels)
+    flipped = [Reading(reading.decision, False, reading.vcm, reading.top_minus_inn, 0.0, reading.on_h)
+               if reading.top_minus_inn == pytest.approx(1.25e-3) else reading for reading in readings]
+    (after_low, _), (after_high, high_width) = calibration.trips_after(flipped, 1)
+    assert after_high == pytest.approx(1.25e-3) and high_width == 0.0
+    assert after_low == pytest.approx(1e-3, abs=0.3e-3)
+    readings[0] = Reading(readings[0].decision, True, 0.5, 0.75e-3, 0.0,
+                          tuple((0.75e-3, True) for _ in range(calibration.REPEATS - 1)))
+    with pytest.raises(calibration.MeasurementError):
+        calibration.trips_after(readings, 1)
+    with pytest.raises(calibration.MeasurementError):
+        calibration.trips_after(repeat_readings(1, 20e-3, 0.0, levels), 1)
+
+
+def test_memory_levels_around_trimmed_trip():
+    print("placing the repeat samples")
+    requests = calibration.memory_requests([16, 18, 17], 1.0)
+    assert len(requests) == 3 * calibration.MEMORY_LEVELS
+    levels = sorted(level for k, kind, level, code in requests if k == 2 and kind == "repeat" and code == 17)
+    assert levels[0] == pytest.approx(0.5 + 0.78e-3 - 5e-3) and levels[-1] == pytest.approx(0.5 + 0.78e-3 + 5e-3)
+    mine = [level - 0.5 - 0.78e-3 for k, _, level, _ in requests if k == 0]
+    assert mine == pytest.approx([-5e-3, -2.5e-3, 0, 2.5e-3, 5e-3, 3.75e-3, 1.25e-3, -1.25e-3, -3.75e-3])
+    assert calibration.sweep_order(4) == [0, 2, 3, 1] and calibration.sweep_order(5) == [0, 2, 4, 3, 1]

@@ -44,9 +44,22 @@ Sample s uses channel s mod 3 and auxiliary array s mod 2. The comparator's INP 
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet), made by the run named beside it. Rows not yet met, and every part not built yet, are listed in `signoff/pending`.
+The analog figures below come from transistor-level simulations of the schematic with estimated wire loads (no block is drawn yet), and the logic figures from the RTL in Icarus, where a self-checking testbench drives the logic through a behavioural model of the comparators and arrays. Rows not yet met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | slow_hot | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| codes_tt, codes | worst code error over 32 levels at code centres, after calibration | at most 1 LSB | 0 | 1 | 1 | 1 | schematic | met |
+| enable_to_code | EN to the first calibrated code, same run | at most 1.5 us | 0.789 | 0.789 | 0.789 | 0.789 | schematic | met |
+| power | analog, interface buffers and references at 33.3 MS/s | at most 1.5 mW (tt) | 0.236 | 0.200 | 0.195 | 0.295 | schematic | met at tt; other corners reported |
+| powerdown | supply and reference current with EN low, CLK running | at most 5 uA (fast_hot) | | | | 1.32 | schematic | met |
+| sampler_startup | track phases until the boosted gate settles | at most 2 | 1 | 1 | 1 | 1 | schematic | met |
+| array_ratio | MSB B step against 16 auxiliary LSB steps, loads connected | within 0.2 LSB | -0.026 | | | | schematic | met at tt |
+| logic_bench, logic_reset | testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus | met |
+| trimmed_offset, trim_range | offsets after the trim search, untrimmed offset inside the range | 0.5 LSB, 0 mV | | | | | extracted slice | pending |
+| sndr, sfdr, dnl, agreement | model figures | 39 dB, 50 dBc, 0.5 LSB, 1 LSB | | | | | model | pending |
+| logic_power, logic_leakage, routed, slack | routed logic | 1.5 mW, reported, 0, 0 ns | | | | | flow | pending |
+
+The conversion figures come from the `convert` bench (`signoff sim signoff/mocspan.toml convert --corner CORNER`, one run at each corner), the others from their own benches in the same configuration. The rotation of channels and auxiliary arrays in the typical conversion run is plotted in `doc/plots/rotation.png`, and its code errors in `doc/plots/code_errors.png`.
 
 ## Using the repository
 
