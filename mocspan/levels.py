@@ -24,24 +24,24 @@ def bit_reversed(count):
     return [int(format(k, f"0{width}b")[::-1], 2) for k in range(count)]
 
 
-def schedule(first_sample, period, count=32, full_scale=1.0, lead=5e-9, edge=100e-12):
+def schedule(first_sample, period, count=32, full_scale=1.0, hold_after=5e-9, edge=100e-12):
     """Codes in applied order and the PWL points that apply them.
 
-    Level n is applied from lead after sample n-1 until lead after sample n, so the input
-    has period - lead - edge to settle before its own sampling instant.
+    Level n is applied from hold_after after sample n-1 until hold_after after sample n, so the input
+    has period - hold_after - edge to settle before its own sampling instant.
     """
     codes = [spread_codes(count)[k] for k in bit_reversed(count)]
     points = [(0.0, code_centre(codes[0], full_scale))]
     for n in range(1, count):
-        change = first_sample + (n - 1) * period + lead
+        change = first_sample + (n - 1) * period + hold_after
         points.append((change, code_centre(codes[n - 1], full_scale)))
         points.append((change + edge, code_centre(codes[n], full_scale)))
     return codes, points
 
 
-def level_at(codes, first_sample, period, when, lead=5e-9, guard=3e-9):
+def level_at(codes, first_sample, period, when, hold_after=5e-9, guard=3e-9):
     """Code applied at time when, or None within guard of a change."""
-    position = (when - first_sample - lead) / period
+    position = (when - first_sample - hold_after) / period
     index = int(np.floor(position)) + 1
     offset = (position - np.floor(position)) * period
     if offset < guard or period - offset < guard:

@@ -93,10 +93,10 @@ C {lab_pin.sym} 1440 -270 0 0 {name=l_C24b lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=C25 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 0 {name=l_C25t lab=TOP}
 C {lab_pin.sym} 1500 -270 0 0 {name=l_C25b lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -300 0 0 {name=C26 model=cap_mim_m3_1 W=3.658 L=3.658 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -300 0 0 {name=C26 model=cap_mim_m3_1 W=3.504 L=3.504 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -330 0 0 {name=l_C26t lab=TOP}
 C {lab_pin.sym} 1560 -270 0 0 {name=l_C26b lab=VSS}
-T {dummy: two units and a 29 fF plate (3.658 um) bring TOP to 32 units with its 130 fF trim bank and 70 fF of switch, gate and route load} 1440 -360 0 0 0.2 0.2 {}
+T {dummy: two units and a 26.7 fF plate (3.504 um) bring TOP to 32 units with its 130 fF trim bank and 70 fF of switch, gate and route load; the plate sits 2 fF short so the ratio error is centred between the cap corners, where the small trim units grow faster than the array units} 1440 -360 0 0 0.2 0.2 {}
 C {capa.sym} 1700 -300 0 0 {name=Cw_top m=1 value=12f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1700 -330 0 0 {name=l_Cw_topt lab=TOP}
 C {lab_pin.sym} 1700 -270 0 0 {name=l_Cw_topb lab=VSS}

@@ -44,6 +44,8 @@ Each entry is a failure met while the blocks were designed, with its cause and t
 
 **One LSB low at tt.** After the nodes were equal, every code but 0 still came out one LSB low. The kick on INN, read in the conversion run at each decision, was 6 to 9 mV smaller on the H path than on an auxiliary path at the same common mode. An auxiliary array's bottom plates reach VSS or VREF2 through its driver switches, while H's plates were tied straight to VSS, so H looked stiffer to the fast kick and the trim found on H did not hold for the LSB decisions. Each of H's unit groups now reaches VSS through a copy of its auxiliary driver pair, and the 32 levels at tt convert with no error.
 
+**Ratio at cap high.** The first full sign-off run measured the MSB B step against 16 auxiliary steps at -0.202 LSB at slow_cold, against 0.2 LSB, while tt gave -0.026 and fast_hot +0.143. The trim bank's small units grow faster than the 38.2 fF units between cap corners, because the kit's MIM model widens each side by a fixed amount, so TOP gains relative to the auxiliary node at cap high. The dummy plate on TOP was cut from 29 fF to 26.7 fF, which centres the error between the corners: +0.004 LSB at tt, -0.173 at slow_cold and +0.174 at fast_hot.
+
 ## Reference
 
 **Divider ratio.** A 40 um EN switch (22 ohm) moved VCM by 1.1 mV. It was widened to 160 um, which leaves 0.27 to 0.35 mV.
