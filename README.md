@@ -48,18 +48,18 @@ The analog figures below come from transistor-level simulations of the schematic
 
 | Row | Figure | Limit | tt | slow_hot | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| codes_tt, codes | worst code error over 32 levels at code centres, after calibration | at most 1 LSB | 0 | 1 | 1 | 1 | schematic | met |
+| codes_tt, codes | worst code error over 32 levels at code centres, after calibration | at most 1 LSB | 1 | 1 | 1 | 1 | schematic | met |
 | enable_to_code | EN to the first calibrated code, same run | at most 1.5 us | 0.789 | 0.789 | 0.789 | 0.789 | schematic | met |
-| power | analog, interface buffers and references at 33.3 MS/s | at most 1.5 mW (tt) | 0.236 | 0.200 | 0.195 | 0.295 | schematic | met at tt; other corners reported |
+| power | analog, interface buffers and references at 33.3 MS/s | at most 1.5 mW (tt) | 0.236 | 0.200 | 0.195 | 0.295 | schematic | met at tt, other corners reported |
 | powerdown | supply and reference current with EN low, CLK running | at most 5 uA (fast_hot) | | | | 1.32 | schematic | met |
 | sampler_startup | track phases until the boosted gate settles | at most 2 | 1 | 1 | 1 | 1 | schematic | met |
-| array_ratio | MSB B step against 16 auxiliary LSB steps, loads connected | within 0.2 LSB | -0.026 | | | | schematic | met at tt |
+| array_ratio | MSB B step against 16 auxiliary LSB steps, loads connected | within 0.2 LSB | +0.004 | -0.165 | -0.173 | +0.174 | schematic | met |
 | logic_bench, logic_reset | testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus | met |
-| trimmed_offset, trim_range | offsets after the trim search, untrimmed offset inside the range | 0.5 LSB, 0 mV | | | | | extracted slice | pending |
+| trimmed_offset, trim_range | worst offset after the trim search, smallest margin of the untrimmed offset to the trim range (10 samples) | at most 0.5 LSB, at least 0 mV | 0.632, 10.0 | 0.666, 15.1 | 0.680, 15.2 | 0.697, 1.6 | schematic (the rows need the extracted slice) | pending |
 | sndr, sfdr, dnl, agreement | model figures | 39 dB, 50 dBc, 0.5 LSB, 1 LSB | | | | | model | pending |
 | logic_power, logic_leakage, routed, slack | routed logic | 1.5 mW, reported, 0, 0 ns | | | | | flow | pending |
 
-The conversion figures come from the `convert` bench (`signoff sim signoff/mocspan.toml convert --corner CORNER`, one run at each corner), the others from their own benches in the same configuration. The rotation of channels and auxiliary arrays in the typical conversion run is plotted in `doc/plots/rotation.png`, and its code errors in `doc/plots/code_errors.png`.
+Every figure comes from the benches of `signoff run signoff/mocspan.toml` as CI runs it (`make test`), at the corners of the locked limits. At tt, 2 of the 32 levels convert one code low and the rest exactly, and at slow_cold 10 levels come out one code low. The rotation of channels and auxiliary arrays in the typical conversion run is plotted in `doc/plots/rotation.png`, and its code errors in `doc/plots/code_errors.png`.
 
 ## Using the repository
 
