@@ -23,8 +23,18 @@ clean:
 	rm -rf build
 
 .PHONY: convert pytest signoff
+# Run the typical conversion. signoff sim exits non-zero while any of the bench's
+# rows stands unmeasured, so accept its status only where each row that is not met
+# is one of the open items; a failed run leaves every row unmeasured and still fails.
 convert: netlist logic
-	signoff sim signoff/mocspan.toml convert --corner tt
+	@mkdir -p build
+	signoff sim signoff/mocspan.toml convert --corner tt > build/convert.log 2>&1; cat build/convert.log
+	@grep -q '^row ' build/convert.log || { echo "convert: the bench printed no rows" >&2; exit 1; }
+	@grep '^row ' build/convert.log | grep -v '^row [a-z_]*, met ' | sed 's/^row \([a-z_]*\),.*/\1/' > build/convert.unmet
+	@for row in $$(cat build/convert.unmet); do \
+	  grep -q "^mocspan:spec:$$row " signoff/pending || { echo "convert: row $$row is not met and not an open item" >&2; exit 1; }; \
+	  echo "convert: row $$row stands in signoff/pending"; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

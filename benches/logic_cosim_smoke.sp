@@ -22,8 +22,8 @@ vcmp2 cmp2_source VSS pulse(0 {vdd} 17n 100p 100p 13n 29n)
 rcmp2 cmp2_source CMP2 50
 
 xlogic CLK EN CMP0 CMP1 CMP2 TRACK0 TIE0 HRST0 UP1_0 DN1_0 UP0_0 DN0_0 T0_4 T0_3 T0_2 T0_1 T0_0
-+ APPLY0 SH0 SU0 SD0 CEN0 TRACK1 TIE1 HRST1 UP1_1 DN1_1 UP0_1 DN0_1 T1_4 T1_3 T1_2 T1_1 T1_0 APPLY1
-+ SH1 SU1 SD1 CEN1 TRACK2 TIE2 HRST2 UP1_2 DN1_2 UP0_2 DN0_2 T2_4 T2_3 T2_2 T2_1 T2_0 APPLY2 SH2 SU2
++ APPLY0 HALF0 SH0 SU0 SD0 CEN0 TRACK1 TIE1 HRST1 UP1_1 DN1_1 UP0_1 DN0_1 T1_4 T1_3 T1_2 T1_1 T1_0 APPLY1
++ HALF1 SH1 SU1 SD1 CEN1 TRACK2 TIE2 HRST2 UP1_2 DN1_2 UP0_2 DN0_2 T2_4 T2_3 T2_2 T2_1 T2_0 APPLY2 HALF2 SH2 SU2
 + SD2 CEN2 ARST0 AU0_3 AU0_2 AU0_1 AU0_0 AD0_3 AD0_2 AD0_1 AD0_0 ARST1 AU1_3 AU1_2 AU1_1 AU1_0 AD1_3
 + AD1_2 AD1_1 AD1_0 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID DCH1 DCH0 READY VDD VSS
 + logic_cosim
@@ -42,6 +42,7 @@ cload_t0_2 T0_2 VSS 1.7f
 cload_t0_1 T0_1 VSS 1.7f
 cload_t0_0 T0_0 VSS 1.7f
 cload_apply0 APPLY0 VSS 1.7f
+cload_half0 HALF0 VSS 1.7f
 cload_sh0 SH0 VSS 1.7f
 cload_su0 SU0 VSS 1.7f
 cload_sd0 SD0 VSS 1.7f
@@ -59,6 +60,7 @@ cload_t1_2 T1_2 VSS 1.7f
 cload_t1_1 T1_1 VSS 1.7f
 cload_t1_0 T1_0 VSS 1.7f
 cload_apply1 APPLY1 VSS 1.7f
+cload_half1 HALF1 VSS 1.7f
 cload_sh1 SH1 VSS 1.7f
 cload_su1 SU1 VSS 1.7f
 cload_sd1 SD1 VSS 1.7f
@@ -76,6 +78,7 @@ cload_t2_2 T2_2 VSS 1.7f
 cload_t2_1 T2_1 VSS 1.7f
 cload_t2_0 T2_0 VSS 1.7f
 cload_apply2 APPLY2 VSS 1.7f
+cload_half2 HALF2 VSS 1.7f
 cload_sh2 SH2 VSS 1.7f
 cload_su2 SU2 VSS 1.7f
 cload_sd2 SD2 VSS 1.7f

@@ -37,7 +37,9 @@ xswitch inp rst setsrc 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
 vapply applysrc 0 pulse(0 {vdd} 4n 100p 100p 1 2)
 rapply applysrc apply 50
 
-xdut inp t4 t3 t2 t1 t0 apply vref2 vdd 0 trim_bank
+* the half-step unit stays at VSS, as in the search
+vhalf half 0 0
+xdut inp t4 t3 t2 t1 t0 apply half vref2 vdd 0 trim_bank
 
 .control
 set num_threads=1

@@ -8,9 +8,11 @@ CLOCK = 10e-9
 FIRST_EDGE = 5e-9
 ENABLE_AT = 52e-9
 
-CHANNEL_SIGNALS = "TRACK{k} TIE{k} HRST{k} UP1_{k} DN1_{k} UP0_{k} DN0_{k} T{k}_4 T{k}_3 T{k}_2 T{k}_1 T{k}_0 APPLY{k} SH{k} SU{k} SD{k} CEN{k}"
+CHANNEL_SIGNALS = "TRACK{k} TIE{k} HRST{k} UP1_{k} DN1_{k} UP0_{k} DN0_{k} T{k}_4 T{k}_3 T{k}_2 T{k}_1 T{k}_0 APPLY{k} HALF{k} SH{k} SU{k} SD{k} CEN{k}"
 ARRAY_SIGNALS = "ARST{j} AU{j}_3 AU{j}_2 AU{j}_1 AU{j}_0 AD{j}_3 AD{j}_2 AD{j}_1 AD{j}_0"
 MODEL = "build/logic/mocspan_cosim.vvp"
+# Assemblies that the decks include after the cells' netlist
+ASSEMBLIES = ["slice", "channel", "mocspan_analog"]
 
 
 class SimulationError(RuntimeError):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import codes as codes_module, levels, power, waveforms
-from .bench import (CLOCK, ENABLE_AT, FIRST_EDGE, ROOT, SimulationError, analog_instance, clock_lines, link_logic,
+from .bench import (ASSEMBLIES, CLOCK, ENABLE_AT, FIRST_EDGE, ROOT, SimulationError, analog_instance, clock_lines, link_logic,
                     logic_nets, run_ngspice, supply_lines)
 
 SAMPLE_PERIOD = 3 * CLOCK
@@ -18,7 +18,6 @@ STOP = 1.80e-6
 POWER_WINDOW = 5 * 6 * SAMPLE_PERIOD
 
 OUTPUTS = "DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID DCH1 DCH0 READY"
-ASSEMBLIES = ["slice", "channel", "mocspan_analog", "logic_cosim"]
 SAVED = ["v(en)", "v(dvalid)", "v(ready)", "v(dch0)", "v(dch1)", *(f"v(dout{bit})" for bit in range(7)),
          "i(vdd)", "i(vref1)", "i(vref2)"]
 # kept for the rotation plot of the datasheet
@@ -41,7 +40,7 @@ def deck(header, netlist, vdd, vref1, vref2):
         "* Mocspan conversion",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        *(f'.include "{ROOT}/spice/{name}.spice"' for name in ASSEMBLIES[:-1]),
+        *(f'.include "{ROOT}/spice/{name}.spice"' for name in ASSEMBLIES),
         '.include "logic_cosim.spice"',
         "",
         *supply_lines(vdd, vref1, vref2),

@@ -16,6 +16,7 @@ module mocspan_logic (
     output logic [2:0]      dn0,
     output logic [2:0][4:0] trim,
     output logic [2:0]      apply,
+    output logic [2:0]      half,
     output logic [2:0]      sh,
     output logic [2:0]      su,
     output logic [2:0]      sd,
@@ -47,7 +48,7 @@ module mocspan_logic (
     sequencer sequencer (
         .clk, .en,
         .track, .tie(tie_any), .hrst, .arst,
-        .apply, .sh, .su, .sd,
+        .apply, .half, .sh, .su, .sd,
         .msb_first, .msb_second, .msb_clear,
         .lsb_decide, .lsb_last, .lsb_index, .lsb_owner,
         .search_load, .search_count, .search_decide, .search_bit,

@@ -13,6 +13,7 @@ module sequencer (
 
     // switches moved at the falling edge
     output logic [2:0]      apply,
+    output logic [2:0]      half,
     output logic [2:0]      sh,
     output logic [2:0]      su,
     output logic [2:0]      sd,
@@ -186,6 +187,7 @@ module sequencer (
     always_ff @(negedge clk or negedge en)
         if (!en) begin
             apply        <= '0;
+            half         <= '0;
             sh           <= '0;
             su           <= '0;
             sd           <= '0;
@@ -195,6 +197,7 @@ module sequencer (
             for (int k = 0; k < 3; k++) begin
                 apply[k] <= (mode == SEARCH && count >= 5'd1 && count <= 5'd8)
                             || (active[k] && phase[k] >= 4'd1 && phase[k] <= 4'd7);
+                half[k]  <= active[k] && phase[k] >= 4'd1 && phase[k] <= 4'd7;
                 sh[k] <= (mode != IDLE || started) && !lsb_phase[k] && !reconnect[k];
                 su[k] <= lsb_phase[k] && !array[k];
                 sd[k] <= lsb_phase[k] && array[k];

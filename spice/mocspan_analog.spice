@@ -1,10 +1,10 @@
 * Mocspan analog top level
 
 .subckt mocspan_analog VIN VREF1 VREF2 CLK EN CLKL ENL CMP0 CMP1 CMP2 TRACK0 TIE0
-+ HRST0 UP1_0 DN1_0 UP0_0 DN0_0 T0_4 T0_3 T0_2 T0_1 T0_0 APPLY0 SH0
++ HRST0 UP1_0 DN1_0 UP0_0 DN0_0 T0_4 T0_3 T0_2 T0_1 T0_0 APPLY0 HALF0 SH0
 + SU0 SD0 CEN0 TRACK1 TIE1 HRST1 UP1_1 DN1_1 UP0_1 DN0_1 T1_4 T1_3
-+ T1_2 T1_1 T1_0 APPLY1 SH1 SU1 SD1 CEN1 TRACK2 TIE2 HRST2 UP1_2
-+ DN1_2 UP0_2 DN0_2 T2_4 T2_3 T2_2 T2_1 T2_0 APPLY2 SH2 SU2 SD2
++ T1_2 T1_1 T1_0 APPLY1 HALF1 SH1 SU1 SD1 CEN1 TRACK2 TIE2 HRST2 UP1_2
++ DN1_2 UP0_2 DN0_2 T2_4 T2_3 T2_2 T2_1 T2_0 APPLY2 HALF2 SH2 SU2 SD2
 + CEN2 ARST0 AU0_3 AU0_2 AU0_1 AU0_0 AD0_3 AD0_2 AD0_1 AD0_0 ARST1 AU1_3
 + AU1_2 AU1_1 AU1_0 AD1_3 AD1_2 AD1_1 AD1_0 VDD VSS
 
@@ -31,6 +31,7 @@ xb_t0_2 T0_2 VSS VSS VDD VDD T0_2_B sky130_fd_sc_hd__buf_1
 xb_t0_1 T0_1 VSS VSS VDD VDD T0_1_B sky130_fd_sc_hd__buf_1
 xb_t0_0 T0_0 VSS VSS VDD VDD T0_0_B sky130_fd_sc_hd__buf_1
 xb_apply0 APPLY0 VSS VSS VDD VDD APPLY0_B sky130_fd_sc_hd__buf_1
+xb_half0 HALF0 VSS VSS VDD VDD HALF0_B sky130_fd_sc_hd__buf_1
 xb_sh0 SH0 VSS VSS VDD VDD SH0_B sky130_fd_sc_hd__buf_1
 xb_su0 SU0 VSS VSS VDD VDD SU0_B sky130_fd_sc_hd__buf_1
 xb_sd0 SD0 VSS VSS VDD VDD SD0_B sky130_fd_sc_hd__buf_1
@@ -48,6 +49,7 @@ xb_t1_2 T1_2 VSS VSS VDD VDD T1_2_B sky130_fd_sc_hd__buf_1
 xb_t1_1 T1_1 VSS VSS VDD VDD T1_1_B sky130_fd_sc_hd__buf_1
 xb_t1_0 T1_0 VSS VSS VDD VDD T1_0_B sky130_fd_sc_hd__buf_1
 xb_apply1 APPLY1 VSS VSS VDD VDD APPLY1_B sky130_fd_sc_hd__buf_1
+xb_half1 HALF1 VSS VSS VDD VDD HALF1_B sky130_fd_sc_hd__buf_1
 xb_sh1 SH1 VSS VSS VDD VDD SH1_B sky130_fd_sc_hd__buf_1
 xb_su1 SU1 VSS VSS VDD VDD SU1_B sky130_fd_sc_hd__buf_1
 xb_sd1 SD1 VSS VSS VDD VDD SD1_B sky130_fd_sc_hd__buf_1
@@ -65,6 +67,7 @@ xb_t2_2 T2_2 VSS VSS VDD VDD T2_2_B sky130_fd_sc_hd__buf_1
 xb_t2_1 T2_1 VSS VSS VDD VDD T2_1_B sky130_fd_sc_hd__buf_1
 xb_t2_0 T2_0 VSS VSS VDD VDD T2_0_B sky130_fd_sc_hd__buf_1
 xb_apply2 APPLY2 VSS VSS VDD VDD APPLY2_B sky130_fd_sc_hd__buf_1
+xb_half2 HALF2 VSS VSS VDD VDD HALF2_B sky130_fd_sc_hd__buf_1
 xb_sh2 SH2 VSS VSS VDD VDD SH2_B sky130_fd_sc_hd__buf_1
 xb_su2 SU2 VSS VSS VDD VDD SU2_B sky130_fd_sc_hd__buf_1
 xb_sd2 SD2 VSS VSS VDD VDD SD2_B sky130_fd_sc_hd__buf_1
@@ -97,11 +100,11 @@ xb_outp2 OUTP2 VSS VSS VDD VDD CMP2 sky130_fd_sc_hd__buf_2
 xb_outn2 OUTN2 VSS VSS VDD VDD CMPN2 sky130_fd_sc_hd__buf_2
 
 * three channels; slice 0 holds array U, slice 1 array D, slice 2 a spare in reset
-xchannel0 VIN VCM AUXU AUXD AUXU TRACK0_B TIE0_B UP1_0_B DN1_0_B UP0_0_B DN0_0_B T0_4_B T0_3_B T0_2_B T0_1_B T0_0_B APPLY0_B CLKA CEN0_B
+xchannel0 VIN VCM AUXU AUXD AUXU TRACK0_B TIE0_B UP1_0_B DN1_0_B UP0_0_B DN0_0_B T0_4_B T0_3_B T0_2_B T0_1_B T0_0_B APPLY0_B HALF0_B CLKA CEN0_B
 + HRST0_B SH0_B SU0_B SD0_B ARST0_B AU0_3_B AU0_2_B AU0_1_B AU0_0_B AD0_3_B AD0_2_B AD0_1_B AD0_0_B OUTP0 OUTN0 VREF1 VREF2 VDD VSS channel
-xchannel1 VIN VCM AUXU AUXD AUXD TRACK1_B TIE1_B UP1_1_B DN1_1_B UP0_1_B DN0_1_B T1_4_B T1_3_B T1_2_B T1_1_B T1_0_B APPLY1_B CLKA CEN1_B
+xchannel1 VIN VCM AUXU AUXD AUXD TRACK1_B TIE1_B UP1_1_B DN1_1_B UP0_1_B DN0_1_B T1_4_B T1_3_B T1_2_B T1_1_B T1_0_B APPLY1_B HALF1_B CLKA CEN1_B
 + HRST1_B SH1_B SU1_B SD1_B ARST1_B AU1_3_B AU1_2_B AU1_1_B AU1_0_B AD1_3_B AD1_2_B AD1_1_B AD1_0_B OUTP1 OUTN1 VREF1 VREF2 VDD VSS channel
-xchannel2 VIN VCM AUXU AUXD AUXS TRACK2_B TIE2_B UP1_2_B DN1_2_B UP0_2_B DN0_2_B T2_4_B T2_3_B T2_2_B T2_1_B T2_0_B APPLY2_B CLKA CEN2_B
+xchannel2 VIN VCM AUXU AUXD AUXS TRACK2_B TIE2_B UP1_2_B DN1_2_B UP0_2_B DN0_2_B T2_4_B T2_3_B T2_2_B T2_1_B T2_0_B APPLY2_B HALF2_B CLKA CEN2_B
 + HRST2_B SH2_B SU2_B SD2_B VDD VSS VSS VSS VSS VSS VSS VSS VSS OUTP2 OUTN2 VREF1 VREF2 VDD VSS channel
 
 * routes of the auxiliary top plates across the three slices

@@ -1,8 +1,8 @@
 * Comparator slice
 
-.subckt slice INP IN_U IN_D ATOP T4 T3 T2 T1 T0 APPLY CLKC HRST SH SU SD ARST U3 U2 U1 U0 D3 D2 D1 D0
+.subckt slice INP IN_U IN_D ATOP T4 T3 T2 T1 T0 APPLY HALF CLKC HRST SH SU SD ARST U3 U2 U1 U0 D3 D2 D1 D0
 + OUTP OUTN VCM VREF2 VDD VSS
-xtrim INP T4 T3 T2 T1 T0 APPLY VREF2 VDD VSS trim_bank
+xtrim INP T4 T3 T2 T1 T0 APPLY HALF VREF2 VDD VSS trim_bank
 xcomp GATEP INN CLKC OUTP OUTN VDD VSS comparator
 xhold H HRST VCM VDD VSS hold
 xmux INN H IN_U IN_D SH SU SD VCM VDD VSS mux

@@ -111,7 +111,7 @@ C {lab_pin.sym} 1680 -270 0 0 {name=l_C28b lab=PD1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -300 0 0 {name=C29 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1740 -330 0 0 {name=l_C29t lab=TOP}
 C {lab_pin.sym} 1740 -270 0 0 {name=l_C29b lab=PD0}
-C {capa.sym} 1900 -300 0 0 {name=Cw_top m=1 value=8f footprint=1206 device="wire load"}
+C {capa.sym} 1900 -300 0 0 {name=Cw_top m=1 value=8f device="wire load"}
 C {lab_pin.sym} 1900 -330 0 0 {name=l_Cw_topt lab=TOP}
 C {lab_pin.sym} 1900 -270 0 0 {name=l_Cw_topb lab=VSS}
 T {array top-plate route} 1880 -360 0 0 0.2 0.2 {}

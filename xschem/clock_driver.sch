@@ -42,9 +42,9 @@ C {lab_pin.sym} 380 -160 0 0 {name=l22 lab=CLKN}
 C {lab_pin.sym} 420 -160 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -130 0 0 {name=l24 lab=VSS}
 T {sized for a sharp edge into one comparator clock input and its route} 460 -320 0 0 0.2 0.2 {}
-C {capa.sym} 700 -200 0 0 {name=Cw_clkn m=1 value=1f footprint=1206 device="wire load"}
+C {capa.sym} 700 -200 0 0 {name=Cw_clkn m=1 value=1f device="wire load"}
 C {lab_pin.sym} 700 -230 0 0 {name=l25 lab=CLKN}
 C {lab_pin.sym} 700 -170 0 0 {name=l26 lab=VSS}
-C {capa.sym} 820 -200 0 0 {name=Cw_clkc m=1 value=5f footprint=1206 device="wire load"}
+C {capa.sym} 820 -200 0 0 {name=Cw_clkc m=1 value=5f device="wire load"}
 C {lab_pin.sym} 820 -230 0 0 {name=l27 lab=CLKC}
 C {lab_pin.sym} 820 -170 0 0 {name=l28 lab=VSS}

@@ -105,7 +105,7 @@ C {lab_pin.sym} 1740 -270 0 0 {name=l_C29b lab=PD0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 -300 0 0 {name=C30 model=cap_mim_m3_1 W=3.386 L=3.386 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1860 -330 0 0 {name=l_C30t lab=H}
 C {lab_pin.sym} 1860 -270 0 0 {name=l_C30b lab=VSS}
-C {capa.sym} 1960 -300 0 0 {name=Cw_h m=1 value=4f footprint=1206 device="wire load"}
+C {capa.sym} 1960 -300 0 0 {name=Cw_h m=1 value=4f device="wire load"}
 C {lab_pin.sym} 1960 -330 0 0 {name=l_Cw_ht lab=H}
 C {lab_pin.sym} 1960 -270 0 0 {name=l_Cw_hb lab=VSS}
 T {reset switch, copy of the auxiliary array's} 0 -160 0 0 0.2 0.2 {}

@@ -93,24 +93,24 @@ C {lab_pin.sym} 1440 -270 0 0 {name=l_C24b lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=C25 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 0 {name=l_C25t lab=TOP}
 C {lab_pin.sym} 1500 -270 0 0 {name=l_C25b lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -300 0 0 {name=C26 model=cap_mim_m3_1 W=3.504 L=3.504 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -300 0 0 {name=C26 model=cap_mim_m3_1 W=3.203 L=3.203 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -330 0 0 {name=l_C26t lab=TOP}
 C {lab_pin.sym} 1560 -270 0 0 {name=l_C26b lab=VSS}
-T {dummy: two units and a 26.7 fF plate (3.504 um) bring TOP to 32 units with its 130 fF trim bank and 70 fF of switch, gate and route load; the plate sits 2 fF short so the ratio error is centred between the cap corners, where the small trim units grow faster than the array units} 1440 -360 0 0 0.2 0.2 {}
-C {capa.sym} 1700 -300 0 0 {name=Cw_top m=1 value=12f footprint=1206 device="wire load"}
+T {dummy: two units and a 22.5 fF plate (3.203 um) bring TOP to 32 units with its 134 fF trim bank (31 units and the half-step unit) and 70 fF of switch, gate and route load; the plate sits 2 fF short so the ratio error is centred between the cap corners, where the small trim units grow faster than the array units} 1440 -360 0 0 0.2 0.2 {}
+C {capa.sym} 1700 -300 0 0 {name=Cw_top m=1 value=12f device="wire load"}
 C {lab_pin.sym} 1700 -330 0 0 {name=l_Cw_topt lab=TOP}
 C {lab_pin.sym} 1700 -270 0 0 {name=l_Cw_topb lab=VSS}
 T {route to comparator, samplers, trim bank} 1680 -360 0 0 0.2 0.2 {}
-C {capa.sym} 1780 -300 0 0 {name=Cw_pa m=1 value=3f footprint=1206 device="wire load"}
+C {capa.sym} 1780 -300 0 0 {name=Cw_pa m=1 value=3f device="wire load"}
 C {lab_pin.sym} 1780 -330 0 0 {name=l_Cw_pat lab=PA}
 C {lab_pin.sym} 1780 -270 0 0 {name=l_Cw_pab lab=VSS}
-C {capa.sym} 1860 -300 0 0 {name=Cw_na m=1 value=3f footprint=1206 device="wire load"}
+C {capa.sym} 1860 -300 0 0 {name=Cw_na m=1 value=3f device="wire load"}
 C {lab_pin.sym} 1860 -330 0 0 {name=l_Cw_nat lab=NA}
 C {lab_pin.sym} 1860 -270 0 0 {name=l_Cw_nab lab=VSS}
-C {capa.sym} 1940 -300 0 0 {name=Cw_pb m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 1940 -300 0 0 {name=Cw_pb m=1 value=2f device="wire load"}
 C {lab_pin.sym} 1940 -330 0 0 {name=l_Cw_pbt lab=PB}
 C {lab_pin.sym} 1940 -270 0 0 {name=l_Cw_pbb lab=VSS}
-C {capa.sym} 2020 -300 0 0 {name=Cw_nb m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 2020 -300 0 0 {name=Cw_nb m=1 value=2f device="wire load"}
 C {lab_pin.sym} 2020 -330 0 0 {name=l_Cw_nbt lab=NB}
 C {lab_pin.sym} 2020 -270 0 0 {name=l_Cw_nbb lab=VSS}
 T {select inverters, minimum size} 0 -120 0 0 0.2 0.2 {}

@@ -70,6 +70,6 @@ C {lab_pin.sym} 300 30 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 0 0 0 {name=C14 model=cap_mim_m3_1 W=25 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l37 lab=VCM}
 C {lab_pin.sym} 380 30 0 0 {name=l38 lab=VSS}
-C {capa.sym} 500 0 0 0 {name=Cw_vcm m=1 value=10f footprint=1206 device="wire load"}
+C {capa.sym} 500 0 0 0 {name=Cw_vcm m=1 value=10f device="wire load"}
 C {lab_pin.sym} 500 -30 0 0 {name=l39 lab=VCM}
 C {lab_pin.sym} 500 30 0 0 {name=l40 lab=VSS}

@@ -75,12 +75,12 @@ C {lab_pin.sym} 240 100 0 0 {name=l44 lab=TRACK_B}
 C {sky130_stdcells/buf_1.sym} 200 200 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 160 200 0 0 {name=l45 lab=TRACK_B}
 C {lab_pin.sym} 240 200 0 0 {name=l46 lab=BOT_RST}
-C {capa.sym} 700 100 0 0 {name=Cw_g m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 700 100 0 0 {name=Cw_g m=1 value=2f device="wire load"}
 C {lab_pin.sym} 700 70 0 0 {name=l47 lab=G}
 C {lab_pin.sym} 700 130 0 0 {name=l48 lab=VSS}
-C {capa.sym} 800 100 0 0 {name=Cw_top m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 800 100 0 0 {name=Cw_top m=1 value=2f device="wire load"}
 C {lab_pin.sym} 800 70 0 0 {name=l49 lab=TOP}
 C {lab_pin.sym} 800 130 0 0 {name=l50 lab=VSS}
-C {capa.sym} 900 100 0 0 {name=Cw_out m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 900 100 0 0 {name=Cw_out m=1 value=2f device="wire load"}
 C {lab_pin.sym} 900 70 0 0 {name=l51 lab=OUT}
 C {lab_pin.sym} 900 130 0 0 {name=l52 lab=VSS}

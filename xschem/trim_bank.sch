@@ -12,6 +12,7 @@ C {ipin.sym} -800 -760 0 0 {name=p4 lab=T2}
 C {ipin.sym} -800 -730 0 0 {name=p5 lab=T1}
 C {ipin.sym} -800 -700 0 0 {name=p6 lab=T0}
 C {ipin.sym} -800 -670 0 0 {name=p7 lab=APPLY}
+C {ipin.sym} -800 -655 0 0 {name=p11 lab=HALF}
 C {iopin.sym} -800 -640 0 0 {name=p8 lab=VREF2}
 C {iopin.sym} -800 -610 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -800 -580 0 0 {name=p10 lab=VSS}
@@ -472,21 +473,58 @@ C {lab_pin.sym} 1840 700 0 0 {name=l348 lab=LO0}
 C {lab_pin.sym} 1880 700 0 0 {name=l349 lab=VSS}
 C {lab_pin.sym} 1880 730 0 0 {name=l350 lab=VSS}
 T {LO = T xor APPLY to the VSS leg, HI = its inverse to the VREF2 leg} -500 540 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -800 0 0 {name=Cw_inp m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 1200 -800 0 0 {name=Cw_inp m=1 value=2f device="wire load"}
 C {lab_pin.sym} 1200 -830 0 0 {name=l351 lab=INP}
 C {lab_pin.sym} 1200 -770 0 0 {name=l352 lab=VSS}
-C {capa.sym} 1300 -800 0 0 {name=Cw_b4 m=1 value=4f footprint=1206 device="wire load"}
+C {capa.sym} 1300 -800 0 0 {name=Cw_b4 m=1 value=4f device="wire load"}
 C {lab_pin.sym} 1300 -830 0 0 {name=l353 lab=B4}
 C {lab_pin.sym} 1300 -770 0 0 {name=l354 lab=VSS}
-C {capa.sym} 1400 -800 0 0 {name=Cw_b3 m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 1400 -800 0 0 {name=Cw_b3 m=1 value=2f device="wire load"}
 C {lab_pin.sym} 1400 -830 0 0 {name=l355 lab=B3}
 C {lab_pin.sym} 1400 -770 0 0 {name=l356 lab=VSS}
-C {capa.sym} 1500 -800 0 0 {name=Cw_b2 m=1 value=1f footprint=1206 device="wire load"}
+C {capa.sym} 1500 -800 0 0 {name=Cw_b2 m=1 value=1f device="wire load"}
 C {lab_pin.sym} 1500 -830 0 0 {name=l357 lab=B2}
 C {lab_pin.sym} 1500 -770 0 0 {name=l358 lab=VSS}
-C {capa.sym} 1600 -800 0 0 {name=Cw_b1 m=1 value=1f footprint=1206 device="wire load"}
+C {capa.sym} 1600 -800 0 0 {name=Cw_b1 m=1 value=1f device="wire load"}
 C {lab_pin.sym} 1600 -830 0 0 {name=l359 lab=B1}
 C {lab_pin.sym} 1600 -770 0 0 {name=l360 lab=VSS}
-C {capa.sym} 1700 -800 0 0 {name=Cw_b0 m=1 value=1f footprint=1206 device="wire load"}
+C {capa.sym} 1700 -800 0 0 {name=Cw_b0 m=1 value=1f device="wire load"}
 C {lab_pin.sym} 1700 -830 0 0 {name=l361 lab=B0}
 C {lab_pin.sym} 1700 -770 0 0 {name=l362 lab=VSS}
+T {half-step unit: one more unit, moved from VSS to VREF2 by HALF in conversion only, never in the search, so the search's truncation is centred to plus and minus half a code step} 0 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 560 0 0 {name=C5_0 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 530 0 0 {name=l901 lab=INP}
+C {lab_pin.sym} 100 590 0 0 {name=l902 lab=BH}
+C {sky130_fd_pr/nfet_01v8.sym} -500 800 0 0 {name=MHH W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -520 800 0 0 {name=l903 lab=HIH}
+C {lab_pin.sym} -480 770 0 0 {name=l904 lab=VREF2}
+C {lab_pin.sym} -480 800 0 0 {name=l905 lab=VSS}
+C {lab_pin.sym} -480 830 0 0 {name=l906 lab=BH}
+C {sky130_fd_pr/nfet_01v8.sym} -360 800 0 0 {name=MLH W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 800 0 0 {name=l907 lab=LOH}
+C {lab_pin.sym} -340 770 0 0 {name=l908 lab=BH}
+C {lab_pin.sym} -340 800 0 0 {name=l909 lab=VSS}
+C {lab_pin.sym} -340 830 0 0 {name=l910 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MHP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 600 0 0 {name=l911 lab=HALF}
+C {lab_pin.sym} 2120 570 0 0 {name=l912 lab=VDD}
+C {lab_pin.sym} 2120 600 0 0 {name=l913 lab=VDD}
+C {lab_pin.sym} 2120 630 0 0 {name=l914 lab=LOH}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MHN1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 700 0 0 {name=l915 lab=HALF}
+C {lab_pin.sym} 2120 670 0 0 {name=l916 lab=LOH}
+C {lab_pin.sym} 2120 700 0 0 {name=l917 lab=VSS}
+C {lab_pin.sym} 2120 730 0 0 {name=l918 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 600 0 0 {name=MHP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 600 0 0 {name=l919 lab=LOH}
+C {lab_pin.sym} 2320 570 0 0 {name=l920 lab=VDD}
+C {lab_pin.sym} 2320 600 0 0 {name=l921 lab=VDD}
+C {lab_pin.sym} 2320 630 0 0 {name=l922 lab=HIH}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 700 0 0 {name=MHN2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 700 0 0 {name=l923 lab=LOH}
+C {lab_pin.sym} 2320 670 0 0 {name=l924 lab=HIH}
+C {lab_pin.sym} 2320 700 0 0 {name=l925 lab=VSS}
+C {lab_pin.sym} 2320 730 0 0 {name=l926 lab=VSS}
+C {capa.sym} 1800 -800 0 0 {name=Cw_bh m=1 value=1f device="wire load"}
+C {lab_pin.sym} 1800 -830 0 0 {name=l927 lab=BH}
+C {lab_pin.sym} 1800 -770 0 0 {name=l928 lab=VSS}

@@ -19,7 +19,7 @@ module logic_tb;
     logic [2:0] cmp          = '0;
 
     // logic outputs
-    logic [2:0]      track, tie, hrst, up1, dn1, up0, dn0, apply, sh, su, sd, cen;
+    logic [2:0]      track, tie, hrst, up1, dn1, up0, dn0, apply, half, sh, su, sd, cen;
     logic [2:0][4:0] trim;
     logic [1:0]      arst;
     logic [1:0][3:0] au, ad;
@@ -29,7 +29,7 @@ module logic_tb;
 
     mocspan_logic dut (
         .clk, .en, .cmp,
-        .track, .tie, .hrst, .up1, .dn1, .up0, .dn0, .trim, .apply, .sh, .su, .sd, .cen,
+        .track, .tie, .hrst, .up1, .dn1, .up0, .dn0, .trim, .apply, .half, .sh, .su, .sd, .cen,
         .arst, .au, .ad,
         .dout, .dvalid, .dch, .ready
     );
@@ -87,6 +87,7 @@ module logic_tb;
     int cadence_errors      = 0;
     int rotation_errors     = 0;
     int trial_errors        = 0;
+    logic tracked           = 1'b0;
     int trial_steps         = 0;
     int search_moves        = 0;
     int ready_drops         = 0;
@@ -145,6 +146,9 @@ module logic_tb;
                 expected_tail++;
             end
 
+        // Mark the end of the search at the first TRACK
+        always @(posedge track[k]) tracked = 1'b1;
+
         // Sample at the opening of TRACK or TIE
         always @(negedge track[k]) top[k] = level[k];
         always @(negedge tie[k]) top[k] = VCM;
@@ -154,6 +158,7 @@ module logic_tb;
             if (cen[k]) begin
                 real inp, inn;
                 inp = top[k] + (apply[k] ? trim_shift(trim[k]) : 0.0)
+                      + (half[k] ? TRIM_STEP : 0.0)
                       + (up1[k] ? 0.25 : 0.0) - (dn1[k] ? 0.25 : 0.0)
                       + (up0[k] ? 0.125 : 0.0) - (dn0[k] ? 0.125 : 0.0);
                 inn = VCM;
@@ -164,6 +169,9 @@ module logic_tb;
                     default: decision_errors++;
                 endcase
                 if (track[k] || tie[k] || !apply[k])
+                    decision_errors++;
+                // the half-step unit moves in conversion only, with APPLY
+                if (half[k] != (apply[k] && tracked))
                     decision_errors++;
                 decision <= #(DECISION_DELAY) inp + offset[k] > inn;
             end
@@ -254,14 +262,14 @@ module logic_tb;
                     if (arst[j] && (au[j] != 0 || ad[j] != 0))
                         array_errors++;
                 // Reduce with XOR because $isunknown misreads this wide concatenation in Icarus 13
-                if (^{track, tie, hrst, up1, dn1, up0, dn0, trim, apply, sh, su, sd, cen,
+                if (^{track, tie, hrst, up1, dn1, up0, dn0, trim, apply, half, sh, su, sd, cen,
                       arst, au, ad, dout, dvalid, dch, ready} === 1'bx)
                     unknown_outputs++;
             end
         end
 
     // Check the edge at which each switch moves
-    always @(up1 or dn1 or up0 or dn0 or trim or apply or sh or su or sd or cen or au or ad
+    always @(up1 or dn1 or up0 or dn0 or trim or apply or half or sh or su or sd or cen or au or ad
              or dout or dvalid or dch or ready)
         if (en && clk !== 1'b0)
             edge_errors++;
@@ -297,6 +305,7 @@ module logic_tb;
         cadence_errors      = 0;
         rotation_errors     = 0;
         trial_errors        = 0;
+        tracked             = 1'b0;
         trial_steps         = 0;
         search_moves        = 0;
         ready_drops         = 0;
@@ -316,10 +325,10 @@ module logic_tb;
         en = 1'b0;
         #0.001;
         check({name, " outputs cleared at EN"},
-              {track, tie, hrst, up1, dn1, up0, dn0, trim, apply, sh, su, sd, cen, arst, au, ad, dout, dvalid, dch, ready} == '0);
+              {track, tie, hrst, up1, dn1, up0, dn0, trim, apply, half, sh, su, sd, cen, arst, au, ad, dout, dvalid, dch, ready} == '0);
         #(20 * PERIOD);
         check({name, " outputs held at 0"},
-              {track, tie, hrst, up1, dn1, up0, dn0, trim, apply, sh, su, sd, cen, arst, au, ad, dout, dvalid, dch, ready} == '0);
+              {track, tie, hrst, up1, dn1, up0, dn0, trim, apply, half, sh, su, sd, cen, arst, au, ad, dout, dvalid, dch, ready} == '0);
     endtask
 
     // Check the start-up and the trim codes of a run

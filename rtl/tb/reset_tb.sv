@@ -8,7 +8,7 @@ module reset_tb;
     logic            clk = 1'b0;
     logic            en = 1'b0;
     logic [2:0]      cmp;
-    logic [2:0]      track, tie, hrst, up1, dn1, up0, dn0, apply, sh, su, sd, cen;
+    logic [2:0]      track, tie, hrst, up1, dn1, up0, dn0, apply, half, sh, su, sd, cen;
     logic [2:0][4:0] trim;
     logic [1:0]      arst;
     logic [1:0][3:0] au, ad;
@@ -33,9 +33,9 @@ module reset_tb;
     // Count output bits that are X or Z at every clock edge after reset
     task automatic check_outputs();
         logic [127:0] outputs;
-        outputs = {track, tie, hrst, up1, dn1, up0, dn0, trim, apply, sh, su, sd, cen,
+        outputs = {track, tie, hrst, up1, dn1, up0, dn0, trim, apply, half, sh, su, sd, cen,
                    arst, au, ad, dout, dvalid, dch, ready};
-        for (int bit_index = 0; bit_index < $bits({track, tie, hrst, up1, dn1, up0, dn0, trim, apply, sh, su, sd, cen,
+        for (int bit_index = 0; bit_index < $bits({track, tie, hrst, up1, dn1, up0, dn0, trim, apply, half, sh, su, sd, cen,
                                                   arst, au, ad, dout, dvalid, dch, ready}); bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown_outputs++;
