@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and two more cases came from a second reading of the plan. Each case below was worked through the plan with concrete numbers. The table keeps the failing case, its severity, the fix that went into the design, and the bench or run that covers it. A case whose part is not built yet names the part and stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and two more cases came from a second reading of the plan. Each case below was worked through the plan with concrete numbers. The table keeps the failing case, its severity, the fix that went into the design, and the bench or run that covers it. A case whose part is not built yet names the part and stands in ``signoff/pending``. The C cases come from a review of the converter at first cut, and the D cases from a review of the plan for the drawn slice.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,58 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - The top level carries estimated loads for the routes between slices (Cw_auxu, Cw_auxd) and the input route, and keeps them after extraction; the arrays are trimmed with them present.
      - ``convert`` and ``steps`` benches run with these loads in the top level.
+   * - C1
+     - ``make`` ended in an error on a fresh clone although the conversion ran, because ``signoff sim`` fails while the ``agreement`` row is not measured.
+     - serious
+     - The ``convert`` target accepts the command's status only where every row it reports as not met is an open item in ``signoff/pending``. A failed conversion leaves every row unmeasured, and a missed met row is not pending, so either still fails the target.
+     - ``make`` on a fresh clone, run by CI before ``make test``.
+   * - C2
+     - LSB decisions saw about 2 mV more on INN than the trim removed, and the search truncates (0 to +1 trim step), so every level off at tt lay in the top quarter and a saved node or a time-step cap changed the count.
+     - serious
+     - A half-step unit in the trim bank moves once with APPLY in conversion only, so the residual is centred to plus and minus half a step (D4). At tt all 32 levels now convert exactly. At slow_cold 3 levels (86, 90, 94) still come out one code low, because the MSB A step sits 0.31 LSB short of 32 auxiliary steps at cap high (C6). The H against array difference is printed by the calibration bench; it is not removed yet.
+     - ``convert`` bench at every corner (levels off printed per level); the 0.05 ns step check is not built yet and stands in ``signoff/pending``.
+   * - C3
+     - The untrimmed offset carried about +10 mV from the circuit around the comparators at fast_hot, so the trim spent its range on it.
+     - serious
+     - The calibration bench prints the mean and spread of the untrimmed offset. The systematic part is the mux's turn-on charge on H and on the auxiliary node (about +5.5 mV, both inputs alike) and the sampler pedestal on TOP (about -2 mV). It is not removed yet, because the logic has no free half clock in which to connect an array before its reset opens; a charge-compensated mux is the open fix.
+     - ``calibration`` bench: untrimmed_mean_mv, untrimmed_spread_mv and trim_margin_mv at every corner.
+   * - C4
+     - The calibration bench stopped in 3 of 40 CI runs, disagreed with the search by 0.9 mV, and took 7.5 minutes a run.
+     - serious
+     - Rebuilt as two decks on the same netlist: the logic's own search, then a measurement deck in which ngspice stops before each sample and bisects every trip (INN on H, and on an array at the LSB phase's low, middle and high common mode) by moving VIN. A trip that moves with the slice's history is reported with that spread instead of stopping the run.
+     - ``calibration`` bench, 10 samples at every corner.
+   * - C5
+     - Power-down was only simulated from zero initial conditions, and EN falling or rising again was simulated nowhere.
+     - serious
+     - The powerdown bench runs the converter, drops EN during the trim search and measures the current after the nodes settle. ``make frames`` power-cycles the converter mid-conversion and re-enables it while CLK is high.
+     - ``powerdown`` bench and row at fast_hot; ``make frames`` at tt and slow_cold, recorded in the frames document.
+   * - C6
+     - The 3% non-MIM rule is not met, and ``array_ratio`` sat at -0.173 and +0.174 LSB at the cap corners, because the small trim units and the array units scale differently.
+     - serious
+     - Not fixed. The steps bench now also prints the A step against 32 auxiliary steps: +0.02 LSB at tt and -0.31 LSB at slow_cold, so the A steps have no margin at cap high and the codes row feels it (C2).
+     - ``steps`` bench and ``array_ratio`` row at every corner.
+   * - C7
+     - The measurement code outweighed the circuits, with its own SPICE parser, and the noise source was spliced into a copy of the slice.
+     - minor
+     - The steps bench is a checked-in deck measuring in ``.control``; the calibration bench bisects in ``.control`` and couples its noise onto TOP from the bench's own netlist. The package went from 1980 to 1126 lines, plus 212 for the new frames bench.
+     - ``pytest`` tests of the calibration and frames code; the benches themselves.
+   * - D1
+     - The auxiliary node has no dummy to absorb the extraction, and each fF moves ``array_ratio`` by 0.013 LSB.
+     - serious
+     - Not built yet: the slice is not drawn.
+     - ``steps`` bench on the extracted slice (stands in ``signoff/pending``).
+   * - D2
+     - Clock coupling reaches the auxiliary node from three slices but H from one.
+     - serious
+     - Not built yet: the slice is not drawn.
+     - extracted coupling printout (stands in ``signoff/pending``).
+   * - D3
+     - The benches include the schematic slice, splice the noise source into its ``xcomp`` line and probe hierarchical names.
+     - serious
+     - The noise source now sits in the bench's netlist, coupled onto the channel's TOP. The decks still include ``spice/slice.spice`` and probe INN and H inside the slice, which changes when the slice is drawn.
+     - ``calibration`` bench; the extracted-slice runs stand in ``signoff/pending``.
+   * - D4
+     - The search truncates, so the residual lies between 0 and +1 trim step (0.22 LSB at tt).
+     - serious
+     - One more trim unit moves from VSS to VREF2 with APPLY in conversion only (logic output HALF), which is half a code step at every corner.
+     - ``calibration`` bench: half_step_in_steps (0.48 to 0.49 measured) and residual_steps per slice; ``logic_bench`` checks that HALF never moves in the search.

@@ -463,13 +463,18 @@ def read_brackets(text, count=SLICES * len(KINDS)):
 
 
 def trip_level(bracket):
-    """Middle of a bracket and its half width. An end that no decision confirmed
-    leaves the trip beyond the window, so that end is the nearest level known."""
+    """Middle of a bracket and its half width.
+
+    An end that no decision confirmed leaves the trip beyond the window, so that
+    end is the nearest level known. Crossed ends mean that a level decided high
+    once and a lower one high later: the trip moves with the slice's history by
+    that much, and the half width, negative, gives how far.
+    """
     lower, upper, lower_seen, upper_seen = bracket
-    if not upper > lower:
-        raise MeasurementError(f"empty bracket {lower:.6f} to {upper:.6f} V")
     if lower_seen and upper_seen:
         return (lower + upper) / 2, (upper - lower) / 2
+    if not upper > lower:
+        raise MeasurementError(f"empty bracket {lower:.6f} to {upper:.6f} V with one end unconfirmed")
     if lower_seen:
         return upper, float("inf")
     if upper_seen:
@@ -570,7 +575,9 @@ def figures(codes, vcm_release, fits, found, halves, vref1):
             offset, width = found[k, kind]
             result[f"trimmed_{kind}_mv_slice{k}"] = offset * 1e3
             result[f"within_{kind}_mv_slice{k}"] = width * 1e3
-            trimmed.append(offset)
+
+            # a trip that moves with history counts at its farther end
+            trimmed.append(offset + np.sign(offset) * max(-width, 0.0))
 
         # residual broken down: search truncation, H against array, common mode
         result[f"residual_steps_slice{k}"] = h_offset / slope
@@ -621,7 +628,8 @@ def main():
         return 1
 
     for (k, kind), (offset, width) in found.items():
-        print(f"calibration: slice {k} {kind:4s} offset {offset * 1e3:+.3f} mV within {width * 1e3:.3f} mV")
+        spread = f"within {width * 1e3:.3f} mV" if width >= 0 else f"moving {-width * 1e3:.3f} mV with the slice's history"
+        print(f"calibration: slice {k} {kind:4s} offset {offset * 1e3:+.3f} mV {spread}")
     for name, value in figures(codes, vcm, fits, found, halves, vref1).items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -31,7 +31,7 @@ def first_sample():
     return first_edge + FIRST_SAMPLE_EDGE * CLOCK + LOGIC_DELAY
 
 
-def deck(header, netlist, vdd, vref1, vref2):
+def deck(header, netlist, vdd, vref1, vref2, max_step="0.25n"):
     applied, points = levels.schedule(first_sample(), SAMPLE_PERIOD, full_scale=vref1)
     pwl = " ".join(f"{time:.4e} {volts:.6f}" for time, volts in points)
     nets = " ".join(logic_nets())
@@ -54,7 +54,7 @@ def deck(header, netlist, vdd, vref1, vref2):
         f"xlogic clkl enl cmp0 cmp1 cmp2 {nets} {outputs} vdd 0 logic_cosim",
         "",
         ".save " + " ".join(SAVED + ROTATION),
-        f".tran 0.25n {STOP:.4e} 0 0.25n uic",
+        f".tran 0.25n {STOP:.4e} 0 {max_step} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -102,7 +102,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref1 = float(os.environ.get("SIGNOFF_VREF1", "1.0"))
     vref2 = float(os.environ.get("SIGNOFF_VREF2", "0.25"))
-    text, applied = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vref1, vref2)
+    # CONVERT_MAX_STEP caps the time step for the check that the codes do not move with it
+    text, applied = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vref1, vref2,
+                         os.environ.get("CONVERT_MAX_STEP", "0.25n"))
     (folder / "convert.sp").write_text(text)
     link_logic(folder)
 

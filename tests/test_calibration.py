@@ -125,8 +125,9 @@ def test_trip_level_and_unconfirmed_ends():
     assert calibration.trip_level((0.500, 0.502, 1, 1)) == pytest.approx((0.501, 0.001))
     assert calibration.trip_level((0.500, 0.506, 1, 0)) == (0.506, float("inf"))
     assert calibration.trip_level((0.494, 0.500, 0, 1)) == (0.494, float("inf"))
+    assert calibration.trip_level((0.502, 0.500, 1, 1)) == pytest.approx((0.501, -0.001))
     with pytest.raises(calibration.MeasurementError):
-        calibration.trip_level((0.502, 0.500, 1, 1))
+        calibration.trip_level((0.502, 0.500, 1, 0))
     with pytest.raises(calibration.MeasurementError):
         calibration.trip_level((0.494, 0.506, 0, 0))
 
@@ -221,3 +222,8 @@ def test_figures_pick_worst_slice_and_level():
     assert result["half_step_in_steps_slice0"] == pytest.approx(0.5)
     assert result["high_minus_low_mv_slice2"] == pytest.approx(-2.6)
     assert result["residual_steps_slice1"] == pytest.approx(0.5 / 1.6)
+
+    # a trip that moved with history by 0.6 mV either way counts at its farther end
+    found[0, "low"] = (-2.0e-3, -0.6e-3)
+    result = calibration.figures([16, 20, 12], 0.5, fits, found, [0.8e-3] * 3, 1.0)
+    assert result["trimmed_offset_lsb"] == pytest.approx(2.6e-3 * 128)

@@ -20,6 +20,8 @@ Each entry is a failure met while the blocks were designed, with its cause and t
 
 **Kickback asymmetry in the slice.** In the first converter run every trim search ran to code 31 and the codes came out 1 to 2 LSB low. The comparator's INP sat directly on the 800 fF top plate, while INN sat on a 30 fF node behind the mux's on-resistance, so the tail's kickback moved INN about 20 mV more than INP during the decision and the search ran out of range. A copy of the mux's conducting branch (the leaf cell `gate_match`) now sits between TOP and INP, so both gates see the same resistance and local capacitance, and the in-situ offset at tt fell to about 7 mV, inside the trim range.
 
+**Truncated search.** The search keeps a trial bit on a majority of low decisions, so it ends one step short of the trip and every trimmed offset lay between 0 and +1 trim step (0.22 LSB at tt). With the LSB decisions seeing about 2 mV more on INN, the conversion at tt put 2 of 32 levels one code low, and the count changed with saved nodes and the step cap. One more 1.30 um unit now moves from VSS to VREF2 with APPLY in conversion only, driven by the logic's HALF output, which centres the residual. The calibration bench measures this unit at 0.48 to 0.49 of a trim step, and all 32 levels at tt convert exactly. The MSB array's dummy plate shrank from 3.504 um to 3.203 um to take the new unit's 4.2 fF.
+
 ## Sampler
 
 **Ron at slow_cold.** A 2 um switch gave 653 ohm at 1.0 V and slow_cold, since the body effect was underestimated. The switch was widened to 2.4 um (543 ohm).
@@ -35,6 +37,8 @@ Each entry is a failure met while the blocks were designed, with its cause and t
 ## MSB array
 
 **Low-Vt PMOS length.** The plate drivers were drawn as `pfet_01v8_lvt` at L = 0.15 um, which has no model in the kit (its shortest length is 0.35 um), and ngspice stopped with "could not find a valid modelname". The drivers are now 8 um and 4 um at L = 0.35 um.
+
+**A step at cap high (open).** The steps bench measures the A step 0.31 LSB short of 32 auxiliary steps at slow_cold, against +0.02 LSB at tt, because the 31 small trim units on TOP grow faster than the array units at cap high. With the truncation fixed, slow_cold still converts levels 86, 90 and 94 one code low. The fix must reduce the share of small units on TOP, or give the auxiliary node the same share, and is not done yet.
 
 ## Auxiliary array and hold node
 
@@ -57,3 +61,13 @@ Each entry is a failure met while the blocks were designed, with its cause and t
 **Bridge allocation.** One `dac_bridge` with 80 outputs stopped ngspice 45 at parse time with a realloc error. The outputs are split over six bridges.
 
 **Unknown-value check.** Icarus 13's `$isunknown` returned 1 on the 80-bit output concatenation while every bit was 0. The testbench reduces the vector with XOR and compares with `1'bx`.
+
+## Calibration bench
+
+**Step control without the logic.** The measurement deck has no XSPICE device, so ngspice kept its default trtol of 7, while the search and the conversion run at 1. The trips then moved by up to 3 mV and brackets crossed. Both decks now set trtol to 1.
+
+**Enable in the measurement deck.** The first measurement deck raised EN at 52 ns, as the search does, so the comparator clocks were gated and VCM was still charging for the first samples. EN is now high from the start there.
+
+**Noise held in the sample.** Noise coupled onto TOP is held from the instant TOP is released, which would have given every decision of a search step one common noise value. The coupling is gated off from the falling edge before each release until 1.5 ns before the first decision. The first reading of the trim shift fell just after the gate opened and gave steps of 1.53 to 1.77 mV on three identical slices; it is now read 1.9 ns after APPLY rises, where the three agree at 1.73 mV.
+
+**Trip that moves with history.** At tt, 4 of 10 mismatch samples stopped with a crossed bracket, always for slice 1 with INN on its array at mid-scale. In each, the last middle sample, the only one that follows a high sample rather than a low one, decided against an earlier sample 0.75 to 1.5 mV away, so the trip moves with the slice's history by about that much. The cause is not found yet. A crossed bracket is now reported as that spread and counts at its farther end in the worst trimmed offset.
