@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - C4
      - The calibration bench stopped in 3 of 40 CI runs, disagreed with the search by 0.9 mV, and took 7.5 minutes a run.
      - serious
-     - Rebuilt as two decks on the same netlist: the logic's own search, then a measurement deck in which ngspice stops before each sample and bisects every trip (INN on H, and on an array at the LSB phase's low, middle and high common mode) by moving VIN. A trip that moves with the slice's history is reported with that spread instead of stopping the run.
+     - Rebuilt as two decks on the same netlist: the logic's own search, then a measurement deck in which ngspice stops before each sample and bisects every trip (INN on H, and on an array at the LSB phase's low, middle and high common mode) by moving VIN. A trip that moves with the slice's history is reported with that spread instead of stopping the run. Every one of the 40 runs of the CI run measured. A run takes about 3.1 minutes of one core alone at tt but 3.5 to 4.7 minutes under CI's eight parallel runs, so the 3-minute aim is not met there.
      - ``calibration`` bench, 10 samples at every corner.
    * - C5
      - Power-down was only simulated from zero initial conditions, and EN falling or rising again was simulated nowhere.

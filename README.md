@@ -2,7 +2,7 @@
 
 Mocspan is a 7-bit, 33.3 MS/s pipelined SAR analog-to-digital converter on SKY130 for the receive channel of a wearable ultrasound patch. It runs from 1.8 V (1.62 to 1.98 V) over 0 to 70 C with a 1.0 V single-ended full scale, and delivers calibrated codes within 1.5 us of enable, because the channel is powered only for each echo frame.
 
-The converter uses passive residue conversion with asymmetrical interleaving, after "Pipelining method for low-power and high-speed SAR ADC design" (Fazel, Saeedi and Atarodi, Sections 2 and 4). Three 2-bit MSB channels sample the input in turn, each every 90 ns from the 100 MHz clock. After a channel has resolved its two MSBs the residue stays on its own array, and one of two 5-bit auxiliary arrays on the quarter-scale reference joins that channel's comparator at its other input to resolve the five LSBs. Each sample therefore sees one comparator offset and no residue amplifier. At enable the logic trims the three comparators at once by a successive search with a majority of eight decisions per step.
+The converter uses passive residue conversion with asymmetrical interleaving, after "Pipelining method for low-power and high-speed SAR ADC design" (Fazel, Saeedi and Atarodi, Sections 2 and 4). Three 2-bit MSB channels sample the input in turn, each every 90 ns from the 100 MHz clock. After a channel has resolved its two MSBs the residue stays on its own array, and one of two 5-bit auxiliary arrays on the quarter-scale reference joins that channel's comparator at its other input to resolve the five LSBs. Each sample therefore sees one comparator offset and no residue amplifier. At enable the logic trims the three comparators at once by a successive search with a majority of eight decisions per step. The search ends up to one trim step short of each trip, so in conversion one more trim unit moves with the others (the logic's HALF output) and centres the remainder to plus and minus half a step.
 
 ## Block diagram
 
@@ -21,7 +21,7 @@ The converter uses passive residue conversion with asymmetrical interleaving, af
                                                          |
  CLK, EN --[and2 clock gate]--> mocspan_logic <----------+ decisions
                  sequencer, msb_sar x3, lsb_sar x2, offset_search x3, code_output
-                 --> kit buffers --> TRACK, TIE, HRST, UP/DN, T[4:0], APPLY, S_H/S_U/S_D, CEN, ARST, U/D
+                 --> kit buffers --> TRACK, TIE, HRST, UP/DN, T[4:0], APPLY, HALF, S_H/S_U/S_D, CEN, ARST, U/D
                  --> DOUT[6:0], DVALID, DCH[1:0], READY
 ```
 
@@ -48,18 +48,49 @@ The analog figures below come from transistor-level simulations of the schematic
 
 | Row | Figure | Limit | tt | slow_hot | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| codes_tt, codes | worst code error over 32 levels at code centres, after calibration | at most 1 LSB | 1 | 1 | 1 | 1 | schematic | met |
+| codes_tt, codes | worst code error over 32 levels at code centres, after calibration | at most 1 LSB | 0 | 0 | 1 | 0 | schematic | met |
 | enable_to_code | EN to the first calibrated code, same run | at most 1.5 us | 0.789 | 0.789 | 0.789 | 0.789 | schematic | met |
-| power | analog, interface buffers and references at 33.3 MS/s | at most 1.5 mW (tt) | 0.236 | 0.200 | 0.195 | 0.295 | schematic | met at tt, other corners reported |
-| powerdown | supply and reference current with EN low, CLK running | at most 5 uA (fast_hot) | | | | 1.32 | schematic | met |
+| power | analog, interface buffers and references at 33.3 MS/s | at most 1.5 mW (tt) | 0.237 | 0.200 | 0.196 | 0.297 | schematic | met at tt, other corners reported |
+| powerdown | supply and reference current with EN low after operation, CLK running | at most 5 uA (fast_hot) | | | | 1.44 | schematic | met |
 | sampler_startup | track phases until the boosted gate settles | at most 2 | 1 | 1 | 1 | 1 | schematic | met |
-| array_ratio | MSB B step against 16 auxiliary LSB steps, loads connected | within 0.2 LSB | +0.004 | -0.165 | -0.173 | +0.174 | schematic | met |
+| array_ratio | MSB B step against 16 auxiliary LSB steps, loads connected | within 0.2 LSB | +0.004 | -0.171 | -0.179 | +0.179 | schematic | met |
+| (no row) | MSB A step against 32 auxiliary LSB steps | | +0.021 | -0.308 | -0.310 | +0.371 | schematic | reported |
 | logic_bench, logic_reset | testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus | met |
-| trimmed_offset, trim_range | worst offset after the trim search, smallest margin of the untrimmed offset to the trim range (10 samples) | at most 0.5 LSB, at least 0 mV | 0.632, 10.0 | 0.666, 15.1 | 0.680, 15.2 | 0.697, 1.6 | schematic (the rows need the extracted slice) | pending |
+| trimmed_offset | worst offset after the trim search, 10 samples | at most 0.5 LSB | 0.408 | 0.705 | 0.440 | 0.486 | schematic (the row needs the extracted slice) | missed at slow_hot, pending |
+| trim_range | smallest margin of the untrimmed offset to the trim range, 10 samples | at least 0 mV | 8.7 | 13.4 | 13.8 | 1.2 | schematic (the row needs the extracted slice) | met on the schematic |
 | sndr, sfdr, dnl, agreement | model figures | 39 dB, 50 dBc, 0.5 LSB, 1 LSB | | | | | model | pending |
 | logic_power, logic_leakage, routed, slack | routed logic | 1.5 mW, reported, 0, 0 ns | | | | | flow | pending |
 
-Every figure comes from the benches of `signoff run signoff/mocspan.toml` as CI runs it (`make test`), at the corners of the locked limits. At tt, 2 of the 32 levels convert one code low and the rest exactly, and at slow_cold 10 levels come out one code low. The rotation of channels and auxiliary arrays in the typical conversion run is plotted in `doc/plots/rotation.png`, and its code errors in `doc/plots/code_errors.png`.
+Every figure comes from the benches of `signoff run signoff/mocspan.toml` as CI runs it (`make test`), in a run of `.ci/run` on a fresh clone of commit e40c3b8, at the corners of the locked limits. At slow_cold 3 of the 32 levels (codes 86, 90 and 94) convert one code low and the rest exactly; at the other corners all 32 convert exactly. The slow_cold errors follow the MSB A step, which falls 0.31 LSB short of 32 auxiliary steps at cap high because the trim bank's small units grow faster than the array units. The rotation of channels and auxiliary arrays in the typical conversion run is plotted in `doc/plots/rotation.png`, and its code errors in `doc/plots/code_errors.png`.
+
+No block has a feedback amplifier, so no stability row applies. The bootstrapped sampler is the one self-biased block: its switch gate is driven from the boosted node, so its start-up from a discharged bootstrap capacitor is the `sampler_startup` row.
+
+### Calibration
+
+The calibration bench runs two decks on the same netlist, so every device draws the same mismatch in both. The first runs the converter from power-down with its logic in d_cosim and lets the logic's own search trim the three comparators, with comparator noise coupled onto each top plate from the bench (0.26 mV rms, the `.noise` estimate of the comparator bench, because devices are silent in transient). The bench reads the final codes and, from the step of TOP as APPLY rises in each of the five search steps, the trim shift of every code. The second deck drives the logic nets from the bench with the found codes and HALF moving as in conversion, and ngspice stops before each sample to move VIN. Each sample follows the conversion's order (track, release of TOP and H, APPLY, one decision on H, the mux to an array, one decision on the array), and every trip is found by bisection over plus and minus 6 mV: INN on H, and INN on an array at the LSB phase's middle, low (array 15 units down) and high (15 units up) common mode. The resolution is 0.75 mV or better. A trip that moves with the slice's history by more than that is reported with its spread and counts at its farther end. The untrimmed offset and the trim range follow from the trip on H and the measured shift line.
+
+| Figure, 10 samples | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|
+| worst trimmed offset (LSB) | 0.408 | 0.705 | 0.440 | 0.486 |
+| smallest trim margin (mV) | 8.7 | 13.4 | 13.8 | 1.2 |
+| untrimmed offset, mean and standard deviation over 30 slices (mV) | +7.6, 5.4 | +4.8, 5.3 | +4.7, 5.3 | +13.1, 5.5 |
+| H less array at mid-scale, mean and standard deviation (mV) | -0.7, 1.0 | -1.4, 1.0 | -0.8, 0.6 | -0.2, 1.0 |
+| residual on H, in trim steps, least to greatest | -0.98 to +0.74 | -1.02 to +0.46 | -0.79 to +0.53 | -0.99 to +0.82 |
+| half-step unit, in trim steps (nominal devices) | 0.48 to 0.49 | | | |
+
+The untrimmed offset carries a systematic part of 5 to 13 mV, mostly the mux's turn-on charge on H and on the array (about +5.5 mV at tt, alike on both) and the sampler pedestal on TOP (about -2 mV). The worst trimmed offsets are set by the comparator offset's change over the LSB phase's common mode, which the trim at mid-scale cannot remove.
+
+### Benches
+
+| Bench | File | Measures | Corners | Core time a run |
+|---|---|---|---|---|
+| convert | `mocspan/convert.py` | 32 levels at code centres from power-down, enable to first code, power | all four | 7.7 to 8.5 minutes |
+| calibration | `mocspan/calibration.py` | trim search, trimmed offsets by bisection, untrimmed offset, trim range | all four, 10 samples | 3.5 to 4.7 minutes under CI's load, about 3.1 alone at tt |
+| steps | `benches/steps.sp` | MSB A and B steps and auxiliary steps with every load connected, node totals | all four | about 45 s |
+| powerdown | `benches/powerdown.sp` | current with EN low after operation, and with EN low from the start | fast_hot | about 1.5 minutes |
+| sampler | `benches/sampler.sp` | start-up from a discharged capacitor, pedestal, on-resistance | all four | seconds |
+| logic | `rtl/tb/` | self-checking testbench and reset test in Icarus | none | seconds |
+| frames | `mocspan/frames.py` | two power-cycled frames, outside CI (`make frames`, recorded in `doc/frames.md`) | tt, slow_cold | 5.6 minutes |
 
 ## Using the repository
 
@@ -70,6 +101,9 @@ You need the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilo
 | `make` | netlists the leaf cells, builds the logic and runs the conversion bench at the typical corner |
 | `make test` | what CI runs: netlists, logic build, Python tests, the logic testbench and `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/mocspan.toml BENCH --corner CORNER` | one bench at one corner while you design |
+| `make frames` | two power-cycled frames at tt and slow_cold, outside CI |
+| `make crossings` | each block's shortest bench at the corner crossings, outside CI (recorded in `doc/crossings.md`) |
+| `make stepcheck` | the conversion with the time step capped at 0.05 ns at tt and slow_cold, outside CI |
 
 The repository holds the leaf cells as xschem schematics (`xschem/`), the slice, channel and top level as SPICE (`spice/`), the logic in SystemVerilog (`rtl/`), benches (`benches/`), the measurement code (`mocspan/`), tests (`tests/`), the sign-off configuration (`signoff/`) and the documents (`doc/`).
 
