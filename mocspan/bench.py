@@ -1,5 +1,6 @@
 """Shared pieces of the converter benches"""
 
+import math
 import subprocess
 from pathlib import Path
 
@@ -23,6 +24,22 @@ def logic_nets():
     """Nets from the logic into the analog top level, in port order."""
     nets = [CHANNEL_SIGNALS.format(k=k) for k in range(3)] + [ARRAY_SIGNALS.format(j=j) for j in range(2)]
     return " ".join(nets).lower().split()
+
+
+def next_edge(when):
+    """First rising clock edge after when."""
+    return FIRST_EDGE + CLOCK * (math.floor((when - FIRST_EDGE) / CLOCK + 1e-9) + 1)
+
+
+def deck_head(header, netlist, vdd, vref1, vref2):
+    """Models, cells, assemblies and supplies, as every converter deck begins."""
+    return [
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *(f'.include "{ROOT}/spice/{name}.spice"' for name in ASSEMBLIES),
+        "",
+        *supply_lines(vdd, vref1, vref2),
+    ]
 
 
 def supply_lines(vdd, vref1, vref2):

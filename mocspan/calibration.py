@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from . import BITS, waveforms
-from .bench import (ASSEMBLIES, CLOCK, ENABLE_AT, FIRST_EDGE, ROOT, SimulationError, analog_instance, clock_lines,
-                    link_logic, logic_nets, run_ngspice, supply_lines)
+from .bench import (CLOCK, ENABLE_AT, FIRST_EDGE, SimulationError, analog_instance, clock_lines, deck_head, link_logic,
+                    logic_nets, next_edge, run_ngspice)
 
 SLICES = 3
 TRIM_BITS = 5
@@ -69,11 +69,7 @@ def circuit(header, netlist, vdd, vref1, vref2, noise, enable_at=ENABLE_AT):
     """Models, cells, supplies, clock, the converter and the comparator noise sources."""
     gain = (TOP_FARADS + NOISE_FARADS) / NOISE_FARADS
     return [
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        *(f'.include "{ROOT}/spice/{name}.spice"' for name in ASSEMBLIES),
-        "",
-        *supply_lines(vdd, vref1, vref2),
+        *deck_head(header, netlist, vdd, vref1, vref2),
         "",
         "* input through 50 ohm; the measurement deck moves it between samples",
         f"Vin in_source 0 DC {vref1 / 2}",
@@ -109,7 +105,7 @@ def first_edge_after_enable():
 # Search deck
 
 def search_saved():
-    saved = ["v(tie0)", "v(xanalog.vcm)", "v(apply0)"]
+    saved = ["v(tie0)", "v(xanalog.vcm)"]
     for k in range(SLICES):
         saved += [f"v(xanalog.xchannel{k}.top)", f"v(xanalog.xchannel{k}.xslice.h)"]
         saved += [f"v(t{k}_{bit})" for bit in reversed(range(TRIM_BITS))]
@@ -176,18 +172,18 @@ def read_search(table, vdd):
     if trim_codes(table, vdd, settled) != final:
         raise MeasurementError("trim codes still move after the last search step")
 
+    trials = [trim_codes(table, vdd, release) for release in releases]
     first = releases[0] + 2e-9
     vcm = float(waveforms.value_at(time, table["v(xanalog.vcm)"], first))
     fits = []
     for k in range(SLICES):
         top = table[f"v(xanalog.xchannel{k}.top)"]
         at_release = float(waveforms.value_at(time, top - table[f"v(xanalog.xchannel{k}.xslice.h)"], first))
-        trials, shifts = [], []
+        shifts = []
         for release in releases:
             before, after = waveforms.value_at(time, top, [release + CLOCK / 2 - 0.5e-9, release + CLOCK / 2 + 1.9e-9])
-            trials.append(trim_codes(table, vdd, release)[k])
             shifts.append(after - before)
-        slope, intercept = np.polyfit(trials, shifts, 1)
+        slope, intercept = np.polyfit([codes[k] for codes in trials], shifts, 1)
         fits.append((at_release, float(slope), float(intercept)))
     return final, vcm, fits
 

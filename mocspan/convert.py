@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from . import codes as codes_module, levels, power, waveforms
-from .bench import (ASSEMBLIES, CLOCK, ENABLE_AT, FIRST_EDGE, ROOT, SimulationError, analog_instance, clock_lines, link_logic,
-                    logic_nets, run_ngspice, supply_lines)
+from .bench import (CLOCK, ENABLE_AT, SimulationError, analog_instance, clock_lines, deck_head, link_logic, logic_nets,
+                    next_edge, run_ngspice)
 
 SAMPLE_PERIOD = 3 * CLOCK
 # rising edges from the first edge after EN to the first sampling instant: 3 synchroniser,
@@ -27,8 +27,7 @@ ROTATION = ["v(vin)", "v(track0)", "v(track1)", "v(track2)", "v(su0)", "v(sd0)",
 
 def first_sample():
     """Expected first sampling instant, from the logic's fixed start-up."""
-    first_edge = FIRST_EDGE + CLOCK * int((ENABLE_AT - FIRST_EDGE) / CLOCK + 1)
-    return first_edge + FIRST_SAMPLE_EDGE * CLOCK + LOGIC_DELAY
+    return next_edge(ENABLE_AT) + FIRST_SAMPLE_EDGE * CLOCK + LOGIC_DELAY
 
 
 def deck(header, netlist, vdd, vref1, vref2, max_step="0.25n"):
@@ -38,12 +37,8 @@ def deck(header, netlist, vdd, vref1, vref2, max_step="0.25n"):
     outputs = OUTPUTS.lower()
     lines = [
         "* Mocspan conversion",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        *(f'.include "{ROOT}/spice/{name}.spice"' for name in ASSEMBLIES),
+        *deck_head(header, netlist, vdd, vref1, vref2),
         '.include "logic_cosim.spice"',
-        "",
-        *supply_lines(vdd, vref1, vref2),
         "",
         "* input levels, clock and enable through 50 ohm",
         f"Vin in_source 0 PWL({pwl})",

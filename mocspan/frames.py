@@ -1,13 +1,12 @@
 """Power-cycled frames on transistors at one corner"""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 from . import codes as codes_module, levels, waveforms
-from .bench import (ASSEMBLIES, CLOCK, ENABLE_AT, FIRST_EDGE, ROOT, SimulationError, analog_instance, clock_lines,
-                    link_logic, logic_nets, run_ngspice, supply_lines)
+from .bench import (CLOCK, ENABLE_AT, SimulationError, analog_instance, clock_lines, deck_head, link_logic, logic_nets,
+                    next_edge, run_ngspice)
 from .convert import FIRST_SAMPLE_EDGE, LATENCY, LOGIC_DELAY, OUTPUTS, SAMPLE_PERIOD
 
 FIRST_CODES = 4
@@ -19,11 +18,6 @@ EDGE = 100e-12
 
 SAVED = ["v(en)", "v(clkl)", "v(dvalid)", "v(ready)", "v(dch0)", "v(dch1)", *(f"v(dout{bit})" for bit in range(7)),
          "v(xanalog.vcm)"]
-
-
-def next_edge(when):
-    """First rising clock edge after when."""
-    return FIRST_EDGE + CLOCK * (math.floor((when - FIRST_EDGE) / CLOCK + 1e-9) + 1)
 
 
 def frame_times():
@@ -69,12 +63,8 @@ def deck(header, netlist, vdd, vref1, vref2):
     nets = " ".join(logic_nets())
     lines = [
         "* Mocspan power-cycled frames",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        *(f'.include "{ROOT}/spice/{name}.spice"' for name in ASSEMBLIES),
+        *deck_head(header, netlist, vdd, vref1, vref2),
         '.include "logic_cosim.spice"',
-        "",
-        *supply_lines(vdd, vref1, vref2),
         "",
         "* input levels, clock and enable through 50 ohm",
         f"Vin in_source 0 PWL({pwl})",
