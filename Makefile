@@ -3,7 +3,8 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/slice.spice
+SLICE_CELLS := trim_bank comparator hold mux gate_match aux_array
 
 .PHONY: all netlist test clean
 all: convert
@@ -17,6 +18,10 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(@D) -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt" >&2; rm -f $@; exit 1; }
 
+# The drawn slice is one leaf: its schematic holds its six cells' subcircuits.
+build/netlist/slice.spice: spice/slice.spice $(SLICE_CELLS:%=build/netlist/%.spice)
+	cat $^ > $@
+
 include $(wildcard mk/*.mk)
 
 clean:
@@ -26,7 +31,7 @@ clean:
 # Run the typical conversion. signoff sim exits non-zero while any of the bench's
 # rows stands unmeasured, so accept its status only where each row that is not met
 # is one of the open items; a failed run leaves every row unmeasured and still fails.
-convert: netlist logic
+convert: netlist logic layout
 	@mkdir -p build
 	signoff sim signoff/mocspan.toml convert --corner tt > build/convert.log 2>&1; cat build/convert.log
 	@grep -q '^row ' build/convert.log || { echo "convert: the bench printed no rows" >&2; exit 1; }
@@ -42,10 +47,10 @@ pytest:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # run every sign-off configuration; only SIGNOFF PASS or OPEN lets this pass
-signoff: netlist logic
+signoff: netlist logic layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run -j $(shell nproc) $$config || exit 1; \
 	done
 
-test: netlist logic pytest logic-tb signoff
+test: netlist logic layout pytest logic-tb signoff

@@ -1,5 +1,4 @@
 Mocspan power-down current after operation
-.include "$ROOT/spice/slice.spice"
 .include "$ROOT/spice/channel.spice"
 .include "$ROOT/spice/mocspan_analog.spice"
 .include "$ROOT/spice/logic_cosim.spice"

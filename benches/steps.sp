@@ -1,5 +1,4 @@
 Mocspan array steps
-.include "$ROOT/spice/slice.spice"
 .include "$ROOT/spice/channel.spice"
 .include "$ROOT/spice/mocspan_analog.spice"
 
@@ -10,7 +9,7 @@ Mocspan array steps
 
 * Size the bench's MIM units exactly as the auxiliary array's unit is drawn, so that
 * H's total comes out in auxiliary units. Change unit with the array.
-.param unit=4.218 inject=0.5
+.param unit=4.70 inject=0.5
 .csparam fullscale={vref1}
 .csparam auxscale={vref2}
 .csparam injection={inject}
@@ -159,8 +158,8 @@ Xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 W={unit} L={unit}
 set num_threads=1
 save v(unit_top) v(xanalog.xchannel0.top) v(xanalog.xchannel0.xslice.h) v(xanalog.xchannel0.xslice.inn)
 + v(xanalog.xchannel0.xarray.pa) v(xanalog.xchannel0.xarray.na) v(xanalog.xchannel0.xarray.pb) v(xanalog.xchannel0.xarray.nb)
-+ v(xanalog.xchannel0.xslice.xaux.pu3) v(xanalog.xchannel0.xslice.xaux.pu2) v(xanalog.xchannel0.xslice.xaux.pu1) v(xanalog.xchannel0.xslice.xaux.pu0)
-+ v(xanalog.xchannel0.xslice.xaux.pd3) v(xanalog.xchannel0.xslice.xaux.pd2) v(xanalog.xchannel0.xslice.xaux.pd1) v(xanalog.xchannel0.xslice.xaux.pd0)
++ v(xanalog.xchannel0.xslice.xaux_pu3) v(xanalog.xchannel0.xslice.xaux_pu2) v(xanalog.xchannel0.xslice.xaux_pu1) v(xanalog.xchannel0.xslice.xaux_pu0)
++ v(xanalog.xchannel0.xslice.xaux_pd3) v(xanalog.xchannel0.xslice.xaux_pd2) v(xanalog.xchannel0.xslice.xaux_pd1) v(xanalog.xchannel0.xslice.xaux_pd0)
 echo "steps: converting two samples on channel 0 and array U"
 tran 0.1n 300n
 
@@ -191,40 +190,40 @@ meas tran pb_19 find v(xanalog.xchannel0.xarray.pb) at=194.9n
 meas tran pb_20 find v(xanalog.xchannel0.xarray.pb) at=204.9n
 
 * read the auxiliary plates around their own moves in sample 0
-meas tran pu3_6 find v(xanalog.xchannel0.xslice.xaux.pu3) at=64.9n
-meas tran pu3_7 find v(xanalog.xchannel0.xslice.xaux.pu3) at=74.9n
-meas tran pu2_7 find v(xanalog.xchannel0.xslice.xaux.pu2) at=74.9n
-meas tran pu2_8 find v(xanalog.xchannel0.xslice.xaux.pu2) at=84.9n
-meas tran pu1_8 find v(xanalog.xchannel0.xslice.xaux.pu1) at=84.9n
-meas tran pu1_9 find v(xanalog.xchannel0.xslice.xaux.pu1) at=94.9n
-meas tran pu0_9 find v(xanalog.xchannel0.xslice.xaux.pu0) at=94.9n
-meas tran pu0_10 find v(xanalog.xchannel0.xslice.xaux.pu0) at=104.9n
-meas tran pd3_10 find v(xanalog.xchannel0.xslice.xaux.pd3) at=104.9n
-meas tran pd3_11 find v(xanalog.xchannel0.xslice.xaux.pd3) at=114.9n
-meas tran pd2_11 find v(xanalog.xchannel0.xslice.xaux.pd2) at=114.9n
-meas tran pd2_12 find v(xanalog.xchannel0.xslice.xaux.pd2) at=124.9n
-meas tran pd1_12 find v(xanalog.xchannel0.xslice.xaux.pd1) at=124.9n
-meas tran pd1_13 find v(xanalog.xchannel0.xslice.xaux.pd1) at=134.9n
-meas tran pd0_13 find v(xanalog.xchannel0.xslice.xaux.pd0) at=134.9n
-meas tran pd0_14 find v(xanalog.xchannel0.xslice.xaux.pd0) at=144.9n
+meas tran pu3_6 find v(xanalog.xchannel0.xslice.xaux_pu3) at=64.9n
+meas tran pu3_7 find v(xanalog.xchannel0.xslice.xaux_pu3) at=74.9n
+meas tran pu2_7 find v(xanalog.xchannel0.xslice.xaux_pu2) at=74.9n
+meas tran pu2_8 find v(xanalog.xchannel0.xslice.xaux_pu2) at=84.9n
+meas tran pu1_8 find v(xanalog.xchannel0.xslice.xaux_pu1) at=84.9n
+meas tran pu1_9 find v(xanalog.xchannel0.xslice.xaux_pu1) at=94.9n
+meas tran pu0_9 find v(xanalog.xchannel0.xslice.xaux_pu0) at=94.9n
+meas tran pu0_10 find v(xanalog.xchannel0.xslice.xaux_pu0) at=104.9n
+meas tran pd3_10 find v(xanalog.xchannel0.xslice.xaux_pd3) at=104.9n
+meas tran pd3_11 find v(xanalog.xchannel0.xslice.xaux_pd3) at=114.9n
+meas tran pd2_11 find v(xanalog.xchannel0.xslice.xaux_pd2) at=114.9n
+meas tran pd2_12 find v(xanalog.xchannel0.xslice.xaux_pd2) at=124.9n
+meas tran pd1_12 find v(xanalog.xchannel0.xslice.xaux_pd1) at=124.9n
+meas tran pd1_13 find v(xanalog.xchannel0.xslice.xaux_pd1) at=134.9n
+meas tran pd0_13 find v(xanalog.xchannel0.xslice.xaux_pd0) at=134.9n
+meas tran pd0_14 find v(xanalog.xchannel0.xslice.xaux_pd0) at=144.9n
 
 * read them again in sample 1
-meas tran pd3_21 find v(xanalog.xchannel0.xslice.xaux.pd3) at=214.9n
-meas tran pd3_22 find v(xanalog.xchannel0.xslice.xaux.pd3) at=224.9n
-meas tran pd2_22 find v(xanalog.xchannel0.xslice.xaux.pd2) at=224.9n
-meas tran pd2_23 find v(xanalog.xchannel0.xslice.xaux.pd2) at=234.9n
-meas tran pd1_23 find v(xanalog.xchannel0.xslice.xaux.pd1) at=234.9n
-meas tran pd1_24 find v(xanalog.xchannel0.xslice.xaux.pd1) at=244.9n
-meas tran pd0_24 find v(xanalog.xchannel0.xslice.xaux.pd0) at=244.9n
-meas tran pd0_25 find v(xanalog.xchannel0.xslice.xaux.pd0) at=254.9n
-meas tran pu3_25 find v(xanalog.xchannel0.xslice.xaux.pu3) at=254.9n
-meas tran pu3_26 find v(xanalog.xchannel0.xslice.xaux.pu3) at=264.9n
-meas tran pu2_26 find v(xanalog.xchannel0.xslice.xaux.pu2) at=264.9n
-meas tran pu2_27 find v(xanalog.xchannel0.xslice.xaux.pu2) at=274.9n
-meas tran pu1_27 find v(xanalog.xchannel0.xslice.xaux.pu1) at=274.9n
-meas tran pu1_28 find v(xanalog.xchannel0.xslice.xaux.pu1) at=284.9n
-meas tran pu0_28 find v(xanalog.xchannel0.xslice.xaux.pu0) at=284.9n
-meas tran pu0_29 find v(xanalog.xchannel0.xslice.xaux.pu0) at=294.9n
+meas tran pd3_21 find v(xanalog.xchannel0.xslice.xaux_pd3) at=214.9n
+meas tran pd3_22 find v(xanalog.xchannel0.xslice.xaux_pd3) at=224.9n
+meas tran pd2_22 find v(xanalog.xchannel0.xslice.xaux_pd2) at=224.9n
+meas tran pd2_23 find v(xanalog.xchannel0.xslice.xaux_pd2) at=234.9n
+meas tran pd1_23 find v(xanalog.xchannel0.xslice.xaux_pd1) at=234.9n
+meas tran pd1_24 find v(xanalog.xchannel0.xslice.xaux_pd1) at=244.9n
+meas tran pd0_24 find v(xanalog.xchannel0.xslice.xaux_pd0) at=244.9n
+meas tran pd0_25 find v(xanalog.xchannel0.xslice.xaux_pd0) at=254.9n
+meas tran pu3_25 find v(xanalog.xchannel0.xslice.xaux_pu3) at=254.9n
+meas tran pu3_26 find v(xanalog.xchannel0.xslice.xaux_pu3) at=264.9n
+meas tran pu2_26 find v(xanalog.xchannel0.xslice.xaux_pu2) at=264.9n
+meas tran pu2_27 find v(xanalog.xchannel0.xslice.xaux_pu2) at=274.9n
+meas tran pu1_27 find v(xanalog.xchannel0.xslice.xaux_pu1) at=274.9n
+meas tran pu1_28 find v(xanalog.xchannel0.xslice.xaux_pu1) at=284.9n
+meas tran pu0_28 find v(xanalog.xchannel0.xslice.xaux_pu0) at=284.9n
+meas tran pu0_29 find v(xanalog.xchannel0.xslice.xaux_pu0) at=294.9n
 
 * Compare the MSB steps on TOP with VREF1 x units/32 along their own direction, in LSB
 * of VREF1/128, so that a step that moves the wrong way reads as a large negative error.

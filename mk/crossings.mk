@@ -11,7 +11,7 @@ CROSSINGS_RUNS := $(foreach corner,$(CROSSINGS_CORNERS),$(foreach bench,$(CROSSI
 # Run every bench at every crossing, then list each run. The runs go through a sub-make
 # with -j 2 and -k, so that no more than two simulations share the cores and one failed
 # run does not stop the rest. The target fails afterwards if any run failed.
-crossings: netlist logic
+crossings: netlist logic layout
 	@rm -rf $(CROSSINGS_DIR)
 	@mkdir -p $(CROSSINGS_DIR)
 	@echo "crossings: $(words $(CROSSINGS_RUNS)) runs of $(CROSSINGS_CONFIG), two at a time"

@@ -10,7 +10,7 @@ frames_comma := ,
 # Run both corners at once through signoff sim. No row reads the bench, so signoff run
 # leaves it out and signoff sim judges nothing; each corner's own log must show no
 # failed check.
-frames: netlist logic
+frames: netlist logic layout
 	@mkdir -p build
 	signoff sim -j 2 signoff/mocspan.toml frames --corner $(subst $(frames_space),$(frames_comma),$(FRAMES_CORNERS)) \
 	  > build/frames.log 2>&1; status=$$?; cat build/frames.log; \

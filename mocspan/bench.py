@@ -13,7 +13,7 @@ CHANNEL_SIGNALS = "TRACK{k} TIE{k} HRST{k} UP1_{k} DN1_{k} UP0_{k} DN0_{k} T{k}_
 ARRAY_SIGNALS = "ARST{j} AU{j}_3 AU{j}_2 AU{j}_1 AU{j}_0 AD{j}_3 AD{j}_2 AD{j}_1 AD{j}_0"
 MODEL = "build/logic/mocspan_cosim.vvp"
 # Assemblies that the decks include after the cells' netlist
-ASSEMBLIES = ["slice", "channel", "mocspan_analog"]
+ASSEMBLIES = ["channel", "mocspan_analog"]
 
 
 class SimulationError(RuntimeError):

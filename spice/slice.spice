@@ -13,8 +13,4 @@ xmux INN H IN_U IN_D SH SU SD VCM VDD VSS mux
 xmatch GATEP INP VCM VDD VSS gate_match
 
 xaux ATOP ARST U3 U2 U1 U0 D3 D2 D1 D0 VCM VREF2 VDD VSS aux_array
-
-* mux outputs to comparator gates
-Cw_inn INN VSS 3f
-Cw_gatep GATEP VSS 3f
 .ends slice

@@ -19,103 +19,100 @@ C {iopin.sym} -600 -100 0 0 {name=p10 lab=VCM}
 C {iopin.sym} -600 -70 0 0 {name=p11 lab=VREF2}
 C {iopin.sym} -600 -40 0 0 {name=p12 lab=VDD}
 C {iopin.sym} -600 -10 0 0 {name=p13 lab=VSS}
-T {38.2 fF units (4.218 um square): with 76 fF of comparator gate, muxes and routes on the node, 30 units plus that load make 32 units, so one unit moves the node by VREF2/32 = 1 LSB} 0 -420 0 0 0.2 0.2 {}
-T {up halves 8-4-2-1 start at VSS, down halves 8-4-2-1 start at VREF2; no dummy} 0 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C0 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+T {47.0 fF units (4.70 um square): the extracted slice puts 94 fF of comparator gate, muxes and routes on the node, so 30 units plus that load make 32 units and one unit moves the node by VREF2/32 = 1 LSB} 0 -420 0 0 0.2 0.2 {}
+T {up halves 8-4-2-1 start at VSS, down halves 8-4-2-1 start at VREF2; the unit size absorbs the load, so the node needs no dummy} 0 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C0 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l_C0t lab=TOP}
 C {lab_pin.sym} 0 -270 0 0 {name=l_C0b lab=PU3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -300 0 0 {name=C1 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -300 0 0 {name=C1 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 60 -330 0 0 {name=l_C1t lab=TOP}
 C {lab_pin.sym} 60 -270 0 0 {name=l_C1b lab=PU3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -300 0 0 {name=C2 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -300 0 0 {name=C2 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l_C2t lab=TOP}
 C {lab_pin.sym} 120 -270 0 0 {name=l_C2b lab=PU3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -300 0 0 {name=C3 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -300 0 0 {name=C3 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 180 -330 0 0 {name=l_C3t lab=TOP}
 C {lab_pin.sym} 180 -270 0 0 {name=l_C3b lab=PU3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C4 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C4 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 -330 0 0 {name=l_C4t lab=TOP}
 C {lab_pin.sym} 240 -270 0 0 {name=l_C4b lab=PU3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=C5 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=C5 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 0 {name=l_C5t lab=TOP}
 C {lab_pin.sym} 300 -270 0 0 {name=l_C5b lab=PU3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -300 0 0 {name=C6 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -300 0 0 {name=C6 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 0 {name=l_C6t lab=TOP}
 C {lab_pin.sym} 360 -270 0 0 {name=l_C6b lab=PU3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -300 0 0 {name=C7 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -300 0 0 {name=C7 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l_C7t lab=TOP}
 C {lab_pin.sym} 420 -270 0 0 {name=l_C7b lab=PU3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -300 0 0 {name=C8 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -300 0 0 {name=C8 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 -330 0 0 {name=l_C8t lab=TOP}
 C {lab_pin.sym} 480 -270 0 0 {name=l_C8b lab=PU2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -300 0 0 {name=C9 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -300 0 0 {name=C9 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -330 0 0 {name=l_C9t lab=TOP}
 C {lab_pin.sym} 540 -270 0 0 {name=l_C9b lab=PU2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C10 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C10 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l_C10t lab=TOP}
 C {lab_pin.sym} 600 -270 0 0 {name=l_C10b lab=PU2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -300 0 0 {name=C11 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -300 0 0 {name=C11 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 660 -330 0 0 {name=l_C11t lab=TOP}
 C {lab_pin.sym} 660 -270 0 0 {name=l_C11b lab=PU2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -300 0 0 {name=C12 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -300 0 0 {name=C12 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l_C12t lab=TOP}
 C {lab_pin.sym} 720 -270 0 0 {name=l_C12b lab=PU1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -300 0 0 {name=C13 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -300 0 0 {name=C13 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 -330 0 0 {name=l_C13t lab=TOP}
 C {lab_pin.sym} 780 -270 0 0 {name=l_C13b lab=PU1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -300 0 0 {name=C14 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -300 0 0 {name=C14 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -330 0 0 {name=l_C14t lab=TOP}
 C {lab_pin.sym} 840 -270 0 0 {name=l_C14b lab=PU0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=C15 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=C15 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 0 {name=l_C15t lab=TOP}
 C {lab_pin.sym} 900 -270 0 0 {name=l_C15b lab=PD3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -300 0 0 {name=C16 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -300 0 0 {name=C16 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 -330 0 0 {name=l_C16t lab=TOP}
 C {lab_pin.sym} 960 -270 0 0 {name=l_C16b lab=PD3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -300 0 0 {name=C17 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -300 0 0 {name=C17 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l_C17t lab=TOP}
 C {lab_pin.sym} 1020 -270 0 0 {name=l_C17b lab=PD3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -300 0 0 {name=C18 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -300 0 0 {name=C18 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -330 0 0 {name=l_C18t lab=TOP}
 C {lab_pin.sym} 1080 -270 0 0 {name=l_C18b lab=PD3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -300 0 0 {name=C19 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -300 0 0 {name=C19 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -330 0 0 {name=l_C19t lab=TOP}
 C {lab_pin.sym} 1140 -270 0 0 {name=l_C19b lab=PD3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=C20 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=C20 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -330 0 0 {name=l_C20t lab=TOP}
 C {lab_pin.sym} 1200 -270 0 0 {name=l_C20b lab=PD3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -300 0 0 {name=C21 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -300 0 0 {name=C21 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -330 0 0 {name=l_C21t lab=TOP}
 C {lab_pin.sym} 1260 -270 0 0 {name=l_C21b lab=PD3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -300 0 0 {name=C22 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -300 0 0 {name=C22 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 0 {name=l_C22t lab=TOP}
 C {lab_pin.sym} 1320 -270 0 0 {name=l_C22b lab=PD3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -300 0 0 {name=C23 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -300 0 0 {name=C23 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1380 -330 0 0 {name=l_C23t lab=TOP}
 C {lab_pin.sym} 1380 -270 0 0 {name=l_C23b lab=PD2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -300 0 0 {name=C24 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -300 0 0 {name=C24 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 -330 0 0 {name=l_C24t lab=TOP}
 C {lab_pin.sym} 1440 -270 0 0 {name=l_C24b lab=PD2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=C25 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=C25 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 0 {name=l_C25t lab=TOP}
 C {lab_pin.sym} 1500 -270 0 0 {name=l_C25b lab=PD2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -300 0 0 {name=C26 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -300 0 0 {name=C26 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -330 0 0 {name=l_C26t lab=TOP}
 C {lab_pin.sym} 1560 -270 0 0 {name=l_C26b lab=PD2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -300 0 0 {name=C27 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -300 0 0 {name=C27 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 0 {name=l_C27t lab=TOP}
 C {lab_pin.sym} 1620 -270 0 0 {name=l_C27b lab=PD1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -300 0 0 {name=C28 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -300 0 0 {name=C28 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -330 0 0 {name=l_C28t lab=TOP}
 C {lab_pin.sym} 1680 -270 0 0 {name=l_C28b lab=PD1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -300 0 0 {name=C29 model=cap_mim_m3_1 W=4.218 L=4.218 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -300 0 0 {name=C29 model=cap_mim_m3_1 W=4.70 L=4.70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1740 -330 0 0 {name=l_C29t lab=TOP}
 C {lab_pin.sym} 1740 -270 0 0 {name=l_C29b lab=PD0}
-C {capa.sym} 1900 -300 0 0 {name=Cw_top m=1 value=8f device="wire load"}
-C {lab_pin.sym} 1900 -330 0 0 {name=l_Cw_topt lab=TOP}
-C {lab_pin.sym} 1900 -270 0 0 {name=l_Cw_topb lab=VSS}
 T {array top-plate route} 1880 -360 0 0 0.2 0.2 {}
-T {reset switch to VCM: 1 um NMOS, 0.45 ns into 1.2 pF; the hold node has the same one} 0 -160 0 0 0.2 0.2 {}
+T {reset switch to VCM: 1 um NMOS, 0.55 ns into 1.5 pF; the hold node has the same one} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MRST W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l_MRSTd lab=TOP}
 C {lab_pin.sym} -20 -40 0 0 {name=l_MRSTg lab=RST}

@@ -68,9 +68,3 @@ C {lab_pin.sym} 620 70 0 1 {name=l_MND3d lab=MIDD}
 C {lab_pin.sym} 580 100 0 0 {name=l_MND3g lab=VDD}
 C {lab_pin.sym} 620 130 0 1 {name=l_MND3s lab=VCM}
 C {lab_pin.sym} 620 100 0 1 {name=l_MND3b lab=VSS}
-C {capa.sym} 800 -300 0 0 {name=Cw_out m=1 value=3f device="wire load"}
-C {lab_pin.sym} 800 -330 0 0 {name=l_Cw_outt lab=OUT}
-C {lab_pin.sym} 800 -270 0 0 {name=l_Cw_outb lab=VSS}
-C {capa.sym} 900 -300 0 0 {name=Cw_mid m=1 value=1f device="wire load"}
-C {lab_pin.sym} 900 -330 0 0 {name=l_Cw_midt lab=MID}
-C {lab_pin.sym} 900 -270 0 0 {name=l_Cw_midb lab=VSS}

@@ -16,54 +16,54 @@ C {ipin.sym} -800 -655 0 0 {name=p11 lab=HALF}
 C {iopin.sym} -800 -640 0 0 {name=p8 lab=VREF2}
 C {iopin.sym} -800 -610 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -800 -580 0 0 {name=p10 lab=VSS}
-T {unit 1.30 um square: 4.2 fF at tt, because the model adds 0.15 um a side; 1.30 keeps plus and minus 24 mV on a 1.22 pF top plate at cap low} 0 -860 0 0 0.2 0.2 {}
+T {unit 1.40 um square: 4.8 fF at tt, because the model adds 0.15 um a side; with about 0.45 fF of extracted coupling to its plate, 1.40 keeps plus and minus 24 mV on a 1.5 pF top plate at cap low} 0 -860 0 0 0.2 0.2 {}
 T {plate at VSS for bit 1 and VREF2 for bit 0, exchanged when APPLY rises} 0 -830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -700 0 0 {name=C4_0 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -700 0 0 {name=C4_0 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -730 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} 100 -670 0 0 {name=l2 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -700 0 0 {name=C4_1 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -700 0 0 {name=C4_1 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 -730 0 0 {name=l3 lab=INP}
 C {lab_pin.sym} 160 -670 0 0 {name=l4 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -700 0 0 {name=C4_2 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -700 0 0 {name=C4_2 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 -730 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 220 -670 0 0 {name=l6 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -700 0 0 {name=C4_3 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -700 0 0 {name=C4_3 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 -730 0 0 {name=l7 lab=INP}
 C {lab_pin.sym} 280 -670 0 0 {name=l8 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -700 0 0 {name=C4_4 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -700 0 0 {name=C4_4 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 -730 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 340 -670 0 0 {name=l10 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -700 0 0 {name=C4_5 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -700 0 0 {name=C4_5 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -730 0 0 {name=l11 lab=INP}
 C {lab_pin.sym} 400 -670 0 0 {name=l12 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -700 0 0 {name=C4_6 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -700 0 0 {name=C4_6 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -730 0 0 {name=l13 lab=INP}
 C {lab_pin.sym} 460 -670 0 0 {name=l14 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -700 0 0 {name=C4_7 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -700 0 0 {name=C4_7 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 -730 0 0 {name=l15 lab=INP}
 C {lab_pin.sym} 520 -670 0 0 {name=l16 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -700 0 0 {name=C4_8 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -700 0 0 {name=C4_8 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 580 -730 0 0 {name=l17 lab=INP}
 C {lab_pin.sym} 580 -670 0 0 {name=l18 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -700 0 0 {name=C4_9 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -700 0 0 {name=C4_9 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 -730 0 0 {name=l19 lab=INP}
 C {lab_pin.sym} 640 -670 0 0 {name=l20 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -700 0 0 {name=C4_10 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -700 0 0 {name=C4_10 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -730 0 0 {name=l21 lab=INP}
 C {lab_pin.sym} 700 -670 0 0 {name=l22 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -700 0 0 {name=C4_11 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -700 0 0 {name=C4_11 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 760 -730 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} 760 -670 0 0 {name=l24 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -700 0 0 {name=C4_12 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -700 0 0 {name=C4_12 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 -730 0 0 {name=l25 lab=INP}
 C {lab_pin.sym} 820 -670 0 0 {name=l26 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -700 0 0 {name=C4_13 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -700 0 0 {name=C4_13 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 -730 0 0 {name=l27 lab=INP}
 C {lab_pin.sym} 880 -670 0 0 {name=l28 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -700 0 0 {name=C4_14 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -700 0 0 {name=C4_14 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 940 -730 0 0 {name=l29 lab=INP}
 C {lab_pin.sym} 940 -670 0 0 {name=l30 lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=C4_15 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=C4_15 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -730 0 0 {name=l31 lab=INP}
 C {lab_pin.sym} 1000 -670 0 0 {name=l32 lab=B4}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -760 0 0 {name=MH4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -77,28 +77,28 @@ C {lab_pin.sym} -380 -760 0 0 {name=l38 lab=LO4}
 C {lab_pin.sym} -340 -760 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} -340 -730 0 0 {name=l40 lab=VSS}
 T {W=1 for 40 fF of plate, smaller groups scaled down} -660 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -440 0 0 {name=C3_0 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -440 0 0 {name=C3_0 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -470 0 0 {name=l41 lab=INP}
 C {lab_pin.sym} 100 -410 0 0 {name=l42 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -440 0 0 {name=C3_1 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -440 0 0 {name=C3_1 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 -470 0 0 {name=l43 lab=INP}
 C {lab_pin.sym} 160 -410 0 0 {name=l44 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -440 0 0 {name=C3_2 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -440 0 0 {name=C3_2 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 0 {name=l45 lab=INP}
 C {lab_pin.sym} 220 -410 0 0 {name=l46 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -440 0 0 {name=C3_3 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -440 0 0 {name=C3_3 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 -470 0 0 {name=l47 lab=INP}
 C {lab_pin.sym} 280 -410 0 0 {name=l48 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -440 0 0 {name=C3_4 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -440 0 0 {name=C3_4 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 -470 0 0 {name=l49 lab=INP}
 C {lab_pin.sym} 340 -410 0 0 {name=l50 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -440 0 0 {name=C3_5 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -440 0 0 {name=C3_5 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -470 0 0 {name=l51 lab=INP}
 C {lab_pin.sym} 400 -410 0 0 {name=l52 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -440 0 0 {name=C3_6 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -440 0 0 {name=C3_6 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -470 0 0 {name=l53 lab=INP}
 C {lab_pin.sym} 460 -410 0 0 {name=l54 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -440 0 0 {name=C3_7 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -440 0 0 {name=C3_7 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 0 {name=l55 lab=INP}
 C {lab_pin.sym} 520 -410 0 0 {name=l56 lab=B3}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -500 0 0 {name=MH3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -111,16 +111,16 @@ C {lab_pin.sym} -340 -530 0 0 {name=l61 lab=B3}
 C {lab_pin.sym} -380 -500 0 0 {name=l62 lab=LO3}
 C {lab_pin.sym} -340 -500 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} -340 -470 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -180 0 0 {name=C2_0 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -180 0 0 {name=C2_0 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -210 0 0 {name=l65 lab=INP}
 C {lab_pin.sym} 100 -150 0 0 {name=l66 lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -180 0 0 {name=C2_1 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -180 0 0 {name=C2_1 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 -210 0 0 {name=l67 lab=INP}
 C {lab_pin.sym} 160 -150 0 0 {name=l68 lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -180 0 0 {name=C2_2 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -180 0 0 {name=C2_2 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 -210 0 0 {name=l69 lab=INP}
 C {lab_pin.sym} 220 -150 0 0 {name=l70 lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -180 0 0 {name=C2_3 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -180 0 0 {name=C2_3 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 -210 0 0 {name=l71 lab=INP}
 C {lab_pin.sym} 280 -150 0 0 {name=l72 lab=B2}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -240 0 0 {name=MH2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -133,10 +133,10 @@ C {lab_pin.sym} -340 -270 0 0 {name=l77 lab=B2}
 C {lab_pin.sym} -380 -240 0 0 {name=l78 lab=LO2}
 C {lab_pin.sym} -340 -240 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} -340 -210 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 80 0 0 {name=C1_0 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 80 0 0 {name=C1_0 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 50 0 0 {name=l81 lab=INP}
 C {lab_pin.sym} 100 110 0 0 {name=l82 lab=B1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 80 0 0 {name=C1_1 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 80 0 0 {name=C1_1 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 50 0 0 {name=l83 lab=INP}
 C {lab_pin.sym} 160 110 0 0 {name=l84 lab=B1}
 C {sky130_fd_pr/nfet_01v8.sym} -500 20 0 0 {name=MH1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -149,7 +149,7 @@ C {lab_pin.sym} -340 -10 0 0 {name=l89 lab=B1}
 C {lab_pin.sym} -380 20 0 0 {name=l90 lab=LO1}
 C {lab_pin.sym} -340 20 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} -340 50 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 340 0 0 {name=C0_0 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 340 0 0 {name=C0_0 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 310 0 0 {name=l93 lab=INP}
 C {lab_pin.sym} 100 370 0 0 {name=l94 lab=B0}
 C {sky130_fd_pr/nfet_01v8.sym} -500 280 0 0 {name=MH0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -473,26 +473,20 @@ C {lab_pin.sym} 1840 700 0 0 {name=l348 lab=LO0}
 C {lab_pin.sym} 1880 700 0 0 {name=l349 lab=VSS}
 C {lab_pin.sym} 1880 730 0 0 {name=l350 lab=VSS}
 T {LO = T xor APPLY to the VSS leg, HI = its inverse to the VREF2 leg} -500 540 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -800 0 0 {name=Cw_inp m=1 value=2f device="wire load"}
 C {lab_pin.sym} 1200 -830 0 0 {name=l351 lab=INP}
 C {lab_pin.sym} 1200 -770 0 0 {name=l352 lab=VSS}
-C {capa.sym} 1300 -800 0 0 {name=Cw_b4 m=1 value=4f device="wire load"}
 C {lab_pin.sym} 1300 -830 0 0 {name=l353 lab=B4}
 C {lab_pin.sym} 1300 -770 0 0 {name=l354 lab=VSS}
-C {capa.sym} 1400 -800 0 0 {name=Cw_b3 m=1 value=2f device="wire load"}
 C {lab_pin.sym} 1400 -830 0 0 {name=l355 lab=B3}
 C {lab_pin.sym} 1400 -770 0 0 {name=l356 lab=VSS}
-C {capa.sym} 1500 -800 0 0 {name=Cw_b2 m=1 value=1f device="wire load"}
 C {lab_pin.sym} 1500 -830 0 0 {name=l357 lab=B2}
 C {lab_pin.sym} 1500 -770 0 0 {name=l358 lab=VSS}
-C {capa.sym} 1600 -800 0 0 {name=Cw_b1 m=1 value=1f device="wire load"}
 C {lab_pin.sym} 1600 -830 0 0 {name=l359 lab=B1}
 C {lab_pin.sym} 1600 -770 0 0 {name=l360 lab=VSS}
-C {capa.sym} 1700 -800 0 0 {name=Cw_b0 m=1 value=1f device="wire load"}
 C {lab_pin.sym} 1700 -830 0 0 {name=l361 lab=B0}
 C {lab_pin.sym} 1700 -770 0 0 {name=l362 lab=VSS}
 T {half-step unit: one more unit, moved from VSS to VREF2 by HALF in conversion only, never in the search, so the search's truncation is centred to plus and minus half a code step} 0 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 560 0 0 {name=C5_0 model=cap_mim_m3_1 W=1.30 L=1.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 560 0 0 {name=C5_0 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 530 0 0 {name=l901 lab=INP}
 C {lab_pin.sym} 100 590 0 0 {name=l902 lab=BH}
 C {sky130_fd_pr/nfet_01v8.sym} -500 800 0 0 {name=MHH W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -525,6 +519,5 @@ C {lab_pin.sym} 2280 700 0 0 {name=l923 lab=LOH}
 C {lab_pin.sym} 2320 670 0 0 {name=l924 lab=HIH}
 C {lab_pin.sym} 2320 700 0 0 {name=l925 lab=VSS}
 C {lab_pin.sym} 2320 730 0 0 {name=l926 lab=VSS}
-C {capa.sym} 1800 -800 0 0 {name=Cw_bh m=1 value=1f device="wire load"}
 C {lab_pin.sym} 1800 -830 0 0 {name=l927 lab=BH}
 C {lab_pin.sym} 1800 -770 0 0 {name=l928 lab=VSS}

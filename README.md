@@ -44,7 +44,7 @@ Sample s uses channel s mod 3 and auxiliary array s mod 2. The comparator's INP 
 
 ## Results
 
-The analog figures below come from transistor-level simulations of the schematic with estimated wire loads (no block is drawn yet), and the logic figures from the RTL in Icarus, where a self-checking testbench drives the logic through a behavioural model of the comparators and arrays. Rows not yet met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The analog figures below come from transistor-level simulations in which each comparator slice is the extraction of its drawn layout and the other blocks are schematics with estimated wire loads, and the logic figures from the RTL in Icarus, where a self-checking testbench drives the logic through a behavioural model of the comparators and arrays. Rows not yet met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
 | Row | Figure | Limit | tt | slow_hot | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -80,6 +80,24 @@ The calibration bench runs two decks on the same netlist, so every device draws 
 
 The untrimmed offset carries a systematic part of 5 to 13 mV, mostly the mux's turn-on charge on H and on the array (about +5.5 mV at tt, alike on both) and the sampler pedestal on TOP (about -2 mV). The worst trimmed offsets are set by the comparator offset's change over the LSB phase's common mode, which the trim at mid-scale cannot remove.
 
+### Comparator slice layout
+
+Each comparator slice (trim bank, comparator, hold node, mux, gate copy and one auxiliary array) is drawn by one Magic script, `layout/slice.tcl`, through the kit's device generators and standard cells, with every wire drawn explicitly. The six cells are stacked, from the auxiliary array at the bottom through the hold node, the mux and gate_match, the comparator (upside down, so that its inputs face both OUT pins) to the trim bank. Nets with pins on several cells run on vertical metal3 tracks beside the stack, with VSS tracks between the input nodes, and the comparator's two inputs have their own short shielded tracks beside it. A net with one pin ends in a port just past its cell, so no clock or control line crosses an input.
+
+The capacitor arrays are in common centroid, each binary group centred, inside a ring of shorted dummy units. The comparator is drawn as one half mirrored about its axis, with the input pair interleaved between end dummies and the cross-coupled pairs swapping tracks at the axis. The mux's three branches sit side by side on one short OUT line, and gate_match is drawn by the same procedure, so both comparator gates see the same wiring.
+
+![Drawn slice](doc/plots/slice_layout.png)
+
+The slice is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 56.8 um by 318.8 um. Its own rows are judged by `signoff/slice.toml` on the extracted slice alone, with INP on a 1.08 pF node and H held at VCM through the mux (figures from `signoff sim signoff/slice.toml slice_decision` at each corner on this revision):
+
+| Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| decision and latch at 1 mV past the trip, CLKC to OUTP or OUTN (ns) | at most 2.8 | 0.84 | 1.30 | 1.62 | 0.58 |
+| trip of the nominal slice, INP against H (mV) | reported | 4.28 | 2.74 | 1.12 | 8.01 |
+| largest clock or output to input capacitance (fF) | at most 0.1 | 0.0036 | 0.0036 | 0.0036 | 0.0036 |
+
+The extraction puts 14.6 fF of wiring on INN and 14.0 fF on GATEP, 6.9 to 8.1 fF on each of the comparator's internal nodes, and 4.6 fF on each mux input.
+
 ### Benches
 
 | Bench | File | Measures | Corners | Core time a run |
@@ -89,22 +107,26 @@ The untrimmed offset carries a systematic part of 5 to 13 mV, mostly the mux's t
 | steps | `benches/steps.sp` | MSB A and B steps and auxiliary steps with every load connected, node totals | all four | about 45 s |
 | powerdown | `benches/powerdown.sp` | current with EN low after operation, and with EN low from the start | fast_hot | about 1.5 minutes |
 | sampler | `benches/sampler.sp` | start-up from a discharged capacitor, pedestal, on-resistance | all four | seconds |
+| slice_decision | `benches/slice_decision.sp`, `benches/coupling.py` | the drawn slice alone: its trip, the decision time at 1 mV past it through the mux, clock-to-input coupling in the extraction (`signoff/slice.toml`) | all four | seconds |
 | logic | `rtl/tb/` | self-checking testbench and reset test in Icarus | none | seconds |
 | frames | `mocspan/frames.py` | two power-cycled frames, outside CI (`make frames`, recorded in `doc/frames.md`) | tt, slow_cold | 5.6 minutes |
 
 ## Using the repository
 
-You need the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells, builds the logic and runs the conversion bench at the typical corner |
+| `make` | netlists the leaf cells, draws the slice, builds the logic and runs the conversion bench at the typical corner |
+| `make layout` | draws the comparator slice in Magic from `layout/slice.tcl` into `build/layout/` (seconds) |
+| `signoff run signoff/slice.toml` | the slice's DRC, LVS, extraction, its own rows and its layout fault |
+| `make layout-plot` | remakes `doc/plots/slice_layout.png` from the extracted GDS |
 | `make test` | what CI runs: netlists, logic build, Python tests, the logic testbench and `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/mocspan.toml BENCH --corner CORNER` | one bench at one corner while you design |
 | `make frames` | two power-cycled frames at tt and slow_cold, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI (recorded in `doc/crossings.md`) |
 | `make stepcheck` | the conversion with the time step capped at 0.05 ns at tt and slow_cold, outside CI |
 
-The repository holds the leaf cells as xschem schematics (`xschem/`), the slice, channel and top level as SPICE (`spice/`), the logic in SystemVerilog (`rtl/`), benches (`benches/`), the measurement code (`mocspan/`), tests (`tests/`), the sign-off configuration (`signoff/`) and the documents (`doc/`).
+The repository holds the leaf cells as xschem schematics (`xschem/`), the slice, channel and top level as SPICE (`spice/`), the slice's layout script (`layout/`), the logic in SystemVerilog (`rtl/`), benches (`benches/`), the measurement code (`mocspan/`), tests (`tests/`), the sign-off configuration (`signoff/`) and the documents (`doc/`).
 
 The design review of the plan, with each failing case, its fix and the bench that covers it, is in `doc/design_review.rst`, and every design failure met so far, with its cause and fix, is in `doc/failures.md`. The plots in `doc/plots/` are generated by `python3 -m mocspan.plots RUN_FOLDER` from a conversion run and name that run.

@@ -12,6 +12,8 @@ Each entry is a failure met while the blocks were designed, with its cause and t
 
 **Noise operating point.** At the balanced DC point of the evaluating StrongARM the input pair sits in triode, which made the .noise gain meaningless. The noise bench now holds the integration nodes at VDD/3 through large inductors while the clock is high.
 
+**Wider input pair against the common mode.** The trimmed offset missed at slow_hot because the comparator's offset moves with the LSB phase's common mode. A pair of 44 um instead of 22 um cut the comparator bench's offset sigma from 4.91 to 3.71 mV, and the spread of its change over plus and minus 117 mV of common mode from 1.27 to 0.89 mV. In the calibration bench at slow_hot the worst trimmed offset still grew from 0.705 to 0.780 LSB, with 6 of 10 samples over 0.5 LSB. The trip at the high common mode sat 0.74 mV above the low one on average over the 30 slices, and up to 4.4 mV in one sample, so the smaller random part did not show in the worst case. The cause of that shift was not traced, and the 22 um pair was kept.
+
 ## Trim bank
 
 **Swapped trim logic.** The XOR's upper PMOS gates had APPLY and its complement exchanged, so bit-0 plates never moved and code 0 gave no shift. The trim bench showed it and the gates were corrected.
@@ -71,3 +73,11 @@ Each entry is a failure met while the blocks were designed, with its cause and t
 **Noise held in the sample.** Noise coupled onto TOP is held from the instant TOP is released, which would have given every decision of a search step one common noise value. The coupling is gated off from the falling edge before each release until 1.5 ns before the first decision. The first reading of the trim shift fell just after the gate opened and gave steps of 1.53 to 1.77 mV on three identical slices; it is now read 1.9 ns after APPLY rises, where the three agree at 1.73 mV.
 
 **Trip that moves with history.** At tt, 4 of 10 mismatch samples stopped with a crossed bracket, always for slice 1 with INN on its array at mid-scale. In each, the last middle sample, the only one that follows a high sample rather than a low one, decided against an earlier sample 0.75 to 1.5 mV away, so the trip moves with the slice's history by about that much. The cause is not found yet. A crossed bracket is now reported as that spread and counts at its farther end in the worst trimmed offset.
+
+## Slice layout
+
+**Slow comparator after extraction.** The first drawn comparator ran every internal node (DP, DN, XP, XN, TAIL) on long metal3 columns with VSS shields on both sides, which put 24 to 28 fF on each where the schematic had 1 fF. With the extracted slice, 1 mV took 3.3 ns to decide at slow_cold against the 2.8 ns budget, and the 1.5 fF difference between the two halves gave an 11 mV trip. The comparator was redrawn as one half mirrored about its axis, with cross-coupled pairs swapping tracks at the axis and no shields on its internal nodes. The nodes now carry 6.9 to 8.1 fF, the halves agree within 0.1 fF, and 1 mV is decided in 1.62 ns at slow_cold.
+
+**Outputs facing GATEP.** With the comparator upside down above the mux and gate_match above it, the comparator's OUTN track faced gate_match's OUT line across the 3 um gap and coupled 0.31 fF onto GATEP (0.14 fF at a 6 um gap). Both OUT pins now face the comparator's inputs from below, and its clock and outputs face the trim bank's control lines, so no clock or output couples more than 0.004 fF onto an input.
+
+**Load on the auxiliary node.** The first slice drew the mux's three branches stacked 59 um high and ran INN beside the whole stack, which gave INN 62 fF and each mux input 12 fF. The auxiliary node then carried about 185 fF of load beside its 30 switched units, where 76 fF was planned, so its LSB came out 2.1% short and `array_ratio` read -0.31 LSB at tt. The mux and gate_match were redrawn with their branches side by side (OUT 4.8 fF, inputs 4.4 to 4.7 fF), and the comparator's inputs got their own short tracks beside the comparator column (INN 14.6 fF). The remaining load, measured by the steps bench as 2.46 units of the 38.2 fF unit, was absorbed by growing the common unit to 4.70 um (47.0 fF), so 30 units and the load make 32 units again. The trim units grew from 1.30 to 1.40 um to keep their share of the larger node, and the MSB dummy plate shrank to 1.60 um so TOP is 32 units with the extracted routes.
