@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - C2
      - LSB decisions saw about 2 mV more on INN than the trim removed, and the search truncates (0 to +1 trim step), so every level off at tt lay in the top quarter and a saved node or a time-step cap changed the count.
      - serious
-     - A half-step unit in the trim bank moves once with APPLY in conversion only, so the residual is centred to plus and minus half a step (D4). At tt all 32 levels now convert exactly. On the schematic slow_cold still put 3 levels (86, 90, 94) one code low. On the extracted slice the conversion bench puts 4 levels one code low at tt, 14 at slow_hot, 8 at slow_cold and none at fast_hot, all above mid-scale and all low. The calibration bench traces them to INN on an array at the high and low common mode, which reads up to +5.6 mV against the trim found on H. The cause is not found, so this case stays open (``codes_margin`` in ``signoff/pending``).
+     - A half-step unit in the trim bank moves once with APPLY in conversion only, so the residual is centred to plus and minus half a step (D4). At tt all 32 levels now convert exactly. On the schematic slow_cold still put 3 levels (86, 90, 94) one code low. On the extracted slice (CI run of commit e63615a) the conversion bench puts 4 levels one code low at tt, 14 at slow_hot, 8 at slow_cold and none at fast_hot, all above mid-scale and all low. The calibration bench traces them to INN on an array at the high and low common mode, which reads up to +5.6 mV against the trim found on H. The cause is not found, so this case stays open (``codes_margin`` in ``signoff/pending``).
      - ``convert`` bench at every corner (levels off printed per level); the 0.05 ns step check is not built yet and stands in ``signoff/pending``.
    * - C3
      - The untrimmed offset carried about +10 mV from the circuit around the comparators at fast_hot, so the trim spent its range on it.
@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - C6
      - The 3% non-MIM rule is not met, and ``array_ratio`` sat at -0.173 and +0.174 LSB at the cap corners, because the small trim units and the array units scale differently.
      - serious
-     - With the extracted slice every array unit grew to 47.0 fF (D1), so the auxiliary node's fixed load is exactly 2 of its 32 units (6.3% non-MIM). The MSB dummy plate was then set to centre the B step between the cap corners: ``array_ratio`` reads -0.140 (slow_cold), -0.107 (slow_hot), +0.028 (tt) and +0.121 LSB (fast_hot), with 0.06 LSB to spare. The A step reads -0.126, -0.117, +0.080 and +0.256 LSB, so it has no spare at fast_hot, and it stands in ``signoff/pending`` as ``a_step_spare``.
+     - With the extracted slice every array unit grew to 47.0 fF (D1), so the auxiliary node's fixed load is exactly 2 of its 32 units (6.3% non-MIM). The MSB dummy plate was then set to centre the B step between the cap corners. In the CI run of commit e63615a ``array_ratio`` reads -0.140 (slow_cold), -0.107 (slow_hot), +0.028 (tt) and +0.121 LSB (fast_hot), with 0.06 LSB to spare. The A step reads -0.126, -0.117, +0.080 and +0.256 LSB, so it has no spare at fast_hot, and it stands in ``signoff/pending`` as ``a_step_spare``.
      - ``steps`` bench and ``array_ratio`` row at every corner, on the extracted slice.
    * - C7
      - The measurement code outweighed the circuits, with its own SPICE parser, and the noise source was spliced into a copy of the slice.
@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - D2
      - Clock coupling reaches the auxiliary node from three slices but H from one.
      - serious
-     - In the drawn slice the comparator's inputs have their own short metal3 tracks between VSS shields, every single-pin net (CLKC, OUTP, OUTN, the controls) ends at a port just past its block so no clock or control line crosses an input track, and the comparator's clock and outputs face the trim bank's control lines, away from gate_match and the mux. The slice bench prints the largest capacitance from CLKC, the comparator's CLKB, OUTP or OUTN to INP, GATEP, INN, H, IN_U, IN_D or ATOP: 0.0036 fF, against 0.1 fF. The routes between slices stay estimated in the top level.
+     - In the drawn slice the comparator's inputs have their own short metal3 tracks between VSS shields, every single-pin net (CLKC, OUTP, OUTN, the controls) ends at a port just past its block so no clock or control line crosses an input track, and the comparator's clock and outputs face the trim bank's control lines, away from gate_match and the mux. The slice bench prints the largest capacitance from CLKC, the comparator's CLKB, OUTP or OUTN to INP, GATEP, INN, H, IN_U, IN_D or ATOP: 0.0036 fF against 0.1 fF in the CI run of commit e63615a. The routes between slices stay estimated in the top level.
      - ``clock_coupling`` row of ``signoff/slice.toml`` at every corner.
    * - D3
      - The benches include the schematic slice, splice the noise source into its ``xcomp`` line and probe hierarchical names.

@@ -48,20 +48,20 @@ The analog figures below come from transistor-level simulations in which each co
 
 | Row | Figure | Limit | tt | slow_hot | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| codes_tt, codes | worst code error over 32 levels at code centres, after calibration | at most 1 LSB | 0 | 0 | 1 | 0 | schematic | met |
-| enable_to_code | EN to the first calibrated code, same run | at most 1.5 us | 0.789 | 0.789 | 0.789 | 0.789 | schematic | met |
-| power | analog, interface buffers and references at 33.3 MS/s | at most 1.5 mW (tt) | 0.237 | 0.200 | 0.196 | 0.297 | schematic | met at tt, other corners reported |
-| powerdown | supply and reference current with EN low after operation, CLK running | at most 5 uA (fast_hot) | | | | 1.44 | schematic | met |
+| codes_tt, codes | worst code error over 32 levels at code centres, after calibration | at most 1 LSB | 1 | 1 | 1 | 0 | extracted slice | met |
+| enable_to_code | EN to the first calibrated code, same run | at most 1.5 us | 0.789 | 0.789 | 0.789 | 0.789 | extracted slice | met |
+| power | analog, interface buffers and references at 33.3 MS/s | at most 1.5 mW (tt) | 0.287 | 0.242 | 0.237 | 0.357 | extracted slice | met at tt, other corners reported |
+| powerdown | supply and reference current with EN low after operation, CLK running | at most 5 uA (fast_hot) | | | | 1.44 | extracted slice | met |
 | sampler_startup | track phases until the boosted gate settles | at most 2 | 1 | 1 | 1 | 1 | schematic | met |
-| array_ratio | MSB B step against 16 auxiliary LSB steps, loads connected | within 0.2 LSB | +0.004 | -0.171 | -0.179 | +0.179 | schematic | met |
-| (no row) | MSB A step against 32 auxiliary LSB steps | | +0.021 | -0.308 | -0.310 | +0.371 | schematic | reported |
+| array_ratio | MSB B step against 16 auxiliary LSB steps, loads connected | within 0.2 LSB | +0.028 | -0.107 | -0.140 | +0.121 | extracted slice | met |
+| (no row) | MSB A step against 32 auxiliary LSB steps | | +0.080 | -0.117 | -0.126 | +0.256 | extracted slice | reported, no spare at fast_hot |
 | logic_bench, logic_reset | testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus | met |
-| trimmed_offset | worst offset after the trim search, 10 samples | at most 0.5 LSB | 0.408 | 0.705 | 0.440 | 0.486 | schematic (the row needs the extracted slice) | missed at slow_hot, pending |
-| trim_range | smallest margin of the untrimmed offset to the trim range, 10 samples | at least 0 mV | 8.7 | 13.4 | 13.8 | 1.2 | schematic (the row needs the extracted slice) | met on the schematic |
+| trimmed_offset | worst offset after the trim search, 10 samples | at most 0.5 LSB | 0.528 | 0.721 | 0.663 | 0.552 | extracted slice | missed, pending after three attempts |
+| trim_range | smallest margin of the untrimmed offset to the trim range, 10 samples | at least 0 mV | 14.2 | 19.5 | 19.0 | 6.3 | extracted slice | met |
 | sndr, sfdr, dnl, agreement | model figures | 39 dB, 50 dBc, 0.5 LSB, 1 LSB | | | | | model | pending |
 | logic_power, logic_leakage, routed, slack | routed logic | 1.5 mW, reported, 0, 0 ns | | | | | flow | pending |
 
-Every figure comes from the benches of `signoff run signoff/mocspan.toml` as CI runs it (`make test`), in a run of `.ci/run` on a fresh clone of commit e40c3b8, at the corners of the locked limits. At slow_cold 3 of the 32 levels (codes 86, 90 and 94) convert one code low and the rest exactly; at the other corners all 32 convert exactly. The slow_cold errors follow the MSB A step, which falls 0.31 LSB short of 32 auxiliary steps at cap high because the trim bank's small units grow faster than the array units. The rotation of channels and auxiliary arrays in the typical conversion run is plotted in `doc/plots/rotation.png`, and its code errors in `doc/plots/code_errors.png`.
+Every figure comes from the benches of `signoff run signoff/mocspan.toml` as CI runs it (`make test`), in a run of `.ci/run` on a fresh clone of commit e63615a, at the corners of the locked limits. In that run each comparator slice is the extraction of its drawn layout, and signoff's report lists the other cells as simulated from their netlists. One code low is the worst error at three corners: 4 of the 32 levels at tt (98, 102, 107, 111), 14 at slow_hot and 8 at slow_cold, all above mid-scale, while fast_hot converts every level exactly. These errors follow the offset that an array decision sees at the LSB phase's high common mode (see the calibration below), and they stand in `signoff/pending` as `codes_margin`. The rotation of channels and auxiliary arrays in an earlier typical conversion run (commit e40c3b8) is plotted in `doc/plots/rotation.png`, and its code errors in `doc/plots/code_errors.png`.
 
 No block has a feedback amplifier, so no stability row applies. The bootstrapped sampler is the one self-biased block: its switch gate is driven from the boosted node, so its start-up from a discharged bootstrap capacitor is the `sampler_startup` row.
 
@@ -69,16 +69,16 @@ No block has a feedback amplifier, so no stability row applies. The bootstrapped
 
 The calibration bench runs two decks on the same netlist, so every device draws the same mismatch in both. The first runs the converter from power-down with its logic in d_cosim and lets the logic's own search trim the three comparators, with comparator noise coupled onto each top plate from the bench (0.26 mV rms, the `.noise` estimate of the comparator bench, because devices are silent in transient). The bench reads the final codes and, from the step of TOP as APPLY rises in each of the five search steps, the trim shift of every code. The second deck drives the logic nets from the bench with the found codes and HALF moving as in conversion, and ngspice stops before each sample to move VIN. Each sample follows the conversion's order (track, release of TOP and H, APPLY, one decision on H, the mux to an array, one decision on the array), and every trip is found by bisection over plus and minus 6 mV: INN on H, and INN on an array at the LSB phase's middle, low (array 15 units down) and high (15 units up) common mode. The resolution is 0.75 mV or better. A trip that moves with the slice's history by more than that is reported with its spread and counts at its farther end. The untrimmed offset and the trim range follow from the trip on H and the measured shift line.
 
-| Figure, 10 samples | tt | slow_hot | slow_cold | fast_hot |
+| Figure, 10 samples, CI run of commit e63615a | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|
-| worst trimmed offset (LSB) | 0.408 | 0.705 | 0.440 | 0.486 |
-| smallest trim margin (mV) | 8.7 | 13.4 | 13.8 | 1.2 |
-| untrimmed offset, mean and standard deviation over 30 slices (mV) | +7.6, 5.4 | +4.8, 5.3 | +4.7, 5.3 | +13.1, 5.5 |
-| H less array at mid-scale, mean and standard deviation (mV) | -0.7, 1.0 | -1.4, 1.0 | -0.8, 0.6 | -0.2, 1.0 |
-| residual on H, in trim steps, least to greatest | -0.98 to +0.74 | -1.02 to +0.46 | -0.79 to +0.53 | -0.99 to +0.82 |
-| half-step unit, in trim steps (nominal devices) | 0.48 to 0.49 | | | |
+| worst trimmed offset (LSB) | 0.528 | 0.721 | 0.663 | 0.552 |
+| samples over 0.5 LSB | 1 | 8 | 7 | 1 |
+| smallest trim margin (mV) | 14.2 | 19.5 | 19.0 | 6.3 |
+| untrimmed offset, mean and standard deviation over 30 slices (mV) | +4.7, 3.9 | +3.2, 3.7 | +2.6, 3.8 | +9.0, 4.8 |
+| H less array at mid-scale, mean and standard deviation (mV) | -1.0, 0.8 | -1.0, 0.6 | -1.1, 0.5 | -0.4, 1.1 |
+| residual on H, in trim steps, least to greatest | -1.01 to +0.57 | -0.52 to +1.05 | -0.50 to +0.84 | -1.06 to +0.76 |
 
-The untrimmed offset carries a systematic part of 5 to 13 mV, mostly the mux's turn-on charge on H and on the array (about +5.5 mV at tt, alike on both) and the sampler pedestal on TOP (about -2 mV). The worst trimmed offsets are set by the comparator offset's change over the LSB phase's common mode, which the trim at mid-scale cannot remove.
+The untrimmed offset carries a systematic part of 3 to 9 mV, mostly the mux's turn-on charge on H and on the array and the sampler pedestal on TOP. On the extracted slice the worst trimmed offsets come from INN on an array at the LSB phase's low and high common mode, which reads up to 5.6 mV above the trim found on H, most of all for slice 2, whose LSB decisions always use another slice's array. The cause is not found yet, and `trimmed_offset` stands in `signoff/pending` with its three recorded attempts.
 
 ### Comparator slice layout
 
@@ -88,7 +88,7 @@ The capacitor arrays are in common centroid, each binary group centred, inside a
 
 ![Drawn slice](doc/plots/slice_layout.png)
 
-The slice is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 56.8 um by 318.8 um. Its own rows are judged by `signoff/slice.toml` on the extracted slice alone, with INP on a 1.08 pF node and H held at VCM through the mux (figures from `signoff sim signoff/slice.toml slice_decision` at each corner on this revision):
+The slice is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 56.8 um by 318.8 um (18,090 um2). Its own rows are judged by `signoff/slice.toml` on the extracted slice alone, with INP on a 1.08 pF node and H held at VCM through the mux (figures from `signoff run signoff/slice.toml` in the CI run of commit e63615a, which ends SIGNOFF PASS):
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -102,14 +102,16 @@ The extraction puts 14.6 fF of wiring on INN and 14.0 fF on GATEP, 6.9 to 8.1 fF
 
 | Bench | File | Measures | Corners | Core time a run |
 |---|---|---|---|---|
-| convert | `mocspan/convert.py` | 32 levels at code centres from power-down, enable to first code, power | all four | 7.7 to 8.5 minutes |
-| calibration | `mocspan/calibration.py` | trim search, trimmed offsets by bisection, untrimmed offset, trim range | all four, 10 samples | 3.5 to 4.7 minutes under CI's load, about 3.1 alone at tt |
-| steps | `benches/steps.sp` | MSB A and B steps and auxiliary steps with every load connected, node totals | all four | about 45 s |
-| powerdown | `benches/powerdown.sp` | current with EN low after operation, and with EN low from the start | fast_hot | about 1.5 minutes |
+| convert | `mocspan/convert.py` | 32 levels at code centres from power-down, enable to first code, power | all four | 21.5 to 23.8 minutes under CI's load |
+| calibration | `mocspan/calibration.py` | trim search, trimmed offsets by bisection, untrimmed offset, trim range | all four, 10 samples | 7.7 to 12.6 minutes under CI's load |
+| steps | `benches/steps.sp` | MSB A and B steps and auxiliary steps with every load connected, node totals | all four | about 1.8 minutes under CI's load |
+| powerdown | `benches/powerdown.sp` | current with EN low after operation, and with EN low from the start | fast_hot | about 6 minutes under CI's load |
 | sampler | `benches/sampler.sp` | start-up from a discharged capacitor, pedestal, on-resistance | all four | seconds |
 | slice_decision | `benches/slice_decision.sp`, `benches/coupling.py` | the drawn slice alone: its trip, the decision time at 1 mV past it through the mux, clock-to-input coupling in the extraction (`signoff/slice.toml`) | all four | seconds |
 | logic | `rtl/tb/` | self-checking testbench and reset test in Icarus | none | seconds |
-| frames | `mocspan/frames.py` | two power-cycled frames, outside CI (`make frames`, recorded in `doc/frames.md`) | tt, slow_cold | 5.6 minutes |
+| frames | `mocspan/frames.py` | two power-cycled frames, outside CI (`make frames`, recorded in `doc/frames.md`) | tt, slow_cold | 5.6 minutes with the schematic slice (not run on the extracted slice yet) |
+
+The CI run of commit e63615a took 67.5 minutes of wall time on 8 cores (488 core-minutes), most of it in the 40 calibration runs and the four conversions on the extracted slice.
 
 ## Using the repository
 
