@@ -1623,9 +1623,32 @@ set track_pitch 1.2
 set track_width 0.6
 set stack_gap 3.0
 
-proc paint_box {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
+# Give each net of a list its track, one pitch apart from x
+proc place_tracks {nets x} {
+    global track_pitch
+    set xs {}
+    foreach net $nets {
+        dict lappend xs $net $x
+        set x [expr {$x + $track_pitch}]
+    }
+    return $xs
+}
+
+# Paint the tracks of each net over its pins, or from low to high for the nets in full
+proc run_tracks {xs spans full low high} {
+    global track_width
+    dict for {net columns} $xs {
+        if {$net in $full} {
+            set from $low
+            set to $high
+        } else {
+            set from [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.5}]
+            set to [expr {[tcl::mathfunc::max {*}[dict get $spans $net]] + 0.5}]
+        }
+        foreach xt $columns {
+            comp_box metal3 $xt $from [expr {$xt + $track_width}] $to
+        }
+    }
 }
 
 proc label_port {name layer x0 y0 x1 y1} {
@@ -1680,16 +1703,9 @@ proc draw_slice {} {
 
     # place the tracks
     set column {mux gate_match comparator}
-    set x [expr {max($edge(mux), $edge(gate_match), $edge(comparator)) + 2.0}]
-    foreach net $inputs {
-        lappend input_x($net) $x
-        set x [expr {$x + $track_pitch}]
-    }
-    set x [expr {$stack_width + 2.0}]
-    foreach net $tracks {
-        lappend track_x($net) $x
-        set x [expr {$x + $track_pitch}]
-    }
+    set input_x [place_tracks $inputs [expr {max($edge(mux), $edge(gate_match), $edge(comparator)) + 2.0}]]
+    set track_x [place_tracks $tracks [expr {$stack_width + 2.0}]]
+    set x [expr {$stack_width + 2.0 + [llength $tracks] * $track_pitch}]
     set column_low $origin(mux)
     set column_high [expr {$origin(comparator) + $flipped(comparator)}]
 
@@ -1702,23 +1718,23 @@ proc draw_slice {} {
             set y1 [expr {$yc + 0.25}]
             set x0 [expr {$edge($block) - 0.1}]
             if {$net in {GATEP INN}} {
-                set xt [lindex $input_x($net) 0]
-                lappend input_span($net) $yc
-            } elseif {[info exists track_x($net)]} {
-                set xt [lindex $track_x($net) 0]
-                lappend span($net) $yc
+                set xt [lindex [dict get $input_x $net] 0]
+                dict lappend input_span $net $yc
+            } elseif {[dict exists $track_x $net]} {
+                set xt [lindex [dict get $track_x $net] 0]
+                dict lappend span $net $yc
             } else {
-                paint_box metal2 $x0 $y0 [expr {$edge($block) + 1.0}] $y1
+                comp_box metal2 $x0 $y0 [expr {$edge($block) + 1.0}] $y1
                 label_port $net metal2 [expr {$edge($block) + 0.5}] $y0 [expr {$edge($block) + 1.0}] $y1
                 continue
             }
-            paint_box metal2 $x0 $y0 [expr {$xt + $track_width}] $y1
+            comp_box metal2 $x0 $y0 [expr {$xt + $track_width}] $y1
             set cuts [list $xt]
 
             # tie the input shields to every VSS stub that crosses them
-            if {$net eq "VSS" && $block in $column} { lappend cuts {*}$input_x(VSS) }
+            if {$net eq "VSS" && $block in $column} { lappend cuts {*}[dict get $input_x VSS] }
             foreach xc $cuts {
-                paint_box via2 [expr {$xc + 0.1}] [expr {$y0 + 0.1}] [expr {$xc + $track_width - 0.1}] [expr {$y1 - 0.1}]
+                comp_box via2 [expr {$xc + 0.1}] [expr {$y0 + 0.1}] [expr {$xc + $track_width - 0.1}] [expr {$y1 - 0.1}]
             }
         }
     }
@@ -1727,50 +1743,29 @@ proc draw_slice {} {
     # and INN carry the same track.
     set runs {}
     foreach net {INN GATEP} {
-        lappend runs [expr {[tcl::mathfunc::max {*}$input_span($net)] - [tcl::mathfunc::min {*}$input_span($net)]}]
+        set ys [dict get $input_span $net]
+        lappend runs [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
     }
     set short [expr {[lindex $runs 0] < [lindex $runs 1] ? "INN" : "GATEP"}]
     set extra [expr {abs([lindex $runs 0] - [lindex $runs 1])}]
-    lappend input_span($short) [expr {[tcl::mathfunc::min {*}$input_span($short)] - $extra}]
+    dict lappend input_span $short [expr {[tcl::mathfunc::min {*}[dict get $input_span $short]] - $extra}]
 
-    # run the input tracks, with their shields over the whole column
-    foreach net [lsort -unique $inputs] {
-        if {$net eq "VSS"} {
-            set low $column_low
-            set high $column_high
-        } else {
-            set low [expr {[tcl::mathfunc::min {*}$input_span($net)] - 0.5}]
-            set high [expr {[tcl::mathfunc::max {*}$input_span($net)] + 0.5}]
-        }
-        foreach xt $input_x($net) {
-            paint_box metal3 $xt $low [expr {$xt + $track_width}] $high
-        }
-    }
-
-    # run the signal tracks over their pins and the supplies over the whole stack
-    foreach net [lsort -unique $tracks] {
-        if {$net in {VSS VDD}} {
-            set low -1.5
-            set high [expr {$top + 1.5}]
-        } else {
-            set low [expr {[tcl::mathfunc::min {*}$span($net)] - 0.5}]
-            set high [expr {[tcl::mathfunc::max {*}$span($net)] + 0.5}]
-        }
-        foreach xt $track_x($net) {
-            paint_box metal3 $xt $low [expr {$xt + $track_width}] $high
-        }
-        if {$net in {INP VCM VREF2 VDD VSS}} {
-            set xt [lindex $track_x($net) 0]
-            label_port $net metal3 $xt [expr {$high - 0.6}] [expr {$xt + $track_width}] $high
-        }
+    # run the input tracks with their shields over the whole column, and the others with the
+    # supplies over the whole stack
+    run_tracks $input_x $input_span {VSS} $column_low $column_high
+    run_tracks $track_x $span {VSS VDD} -1.5 [expr {$top + 1.5}]
+    foreach net {INP VCM VREF2 VDD VSS} {
+        set xt [lindex [dict get $track_x $net] 0]
+        set high [expr {$net in {VSS VDD} ? $top + 1.5 : [tcl::mathfunc::max {*}[dict get $span $net]] + 0.5}]
+        label_port $net metal3 $xt [expr {$high - 0.6}] [expr {$xt + $track_width}] $high
     }
 
     # join the VSS tracks on metal4 across the top and the bottom
-    set xs $track_x(VSS)
+    set xs [dict get $track_x VSS]
     foreach y_end [list -1.5 [expr {$top + 0.5}]] {
-        paint_box metal4 [lindex $xs 0] $y_end [expr {[lindex $xs end] + $track_width}] [expr {$y_end + 1.0}]
+        comp_box metal4 [lindex $xs 0] $y_end [expr {[lindex $xs end] + $track_width}] [expr {$y_end + 1.0}]
         foreach xt $xs {
-            paint_box via3 [expr {$xt + 0.1}] [expr {$y_end + 0.1}] [expr {$xt + $track_width - 0.1}] [expr {$y_end + 0.9}]
+            comp_box via3 [expr {$xt + 0.1}] [expr {$y_end + 0.1}] [expr {$xt + $track_width - 0.1}] [expr {$y_end + 0.9}]
         }
     }
     save $out_dir/slice

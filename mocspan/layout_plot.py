@@ -26,7 +26,7 @@ def main():
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("default-text-size", "1.3")
-    index = view.show_layout(layout, False)
+    view.show_layout(layout, False)
     view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_box(db.DBox(bbox.left - 2, bbox.bottom - 8, bbox.right + 2, bbox.top + 16))

@@ -125,19 +125,3 @@ C {lab_pin.sym} 1520 -200 0 0 {name=l82 lab=OUTP}
 C {lab_pin.sym} 1560 -200 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1560 -170 0 0 {name=l84 lab=VSS}
 T {holds the decision through reset, each output drives one buf_2} 1000 -520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -30 0 0 {name=l85 lab=INP}
-C {lab_pin.sym} 0 30 0 0 {name=l86 lab=VSS}
-C {lab_pin.sym} 120 -30 0 0 {name=l87 lab=INN}
-C {lab_pin.sym} 120 30 0 0 {name=l88 lab=VSS}
-C {lab_pin.sym} 240 -30 0 0 {name=l89 lab=CLKB}
-C {lab_pin.sym} 240 30 0 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 360 -30 0 0 {name=l91 lab=TAIL}
-C {lab_pin.sym} 360 30 0 0 {name=l92 lab=VSS}
-C {lab_pin.sym} 480 -30 0 0 {name=l93 lab=XP}
-C {lab_pin.sym} 480 30 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 600 -30 0 0 {name=l95 lab=XN}
-C {lab_pin.sym} 600 30 0 0 {name=l96 lab=VSS}
-C {lab_pin.sym} 720 -30 0 0 {name=l97 lab=OUTP}
-C {lab_pin.sym} 720 30 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} 840 -30 0 0 {name=l99 lab=OUTN}
-C {lab_pin.sym} 840 30 0 0 {name=l100 lab=VSS}

@@ -131,11 +131,3 @@ C {lab_pin.sym} 520 470 0 0 {name=l81 lab=MID_D}
 C {lab_pin.sym} 480 500 0 0 {name=l82 lab=EN_D_B}
 C {lab_pin.sym} 520 500 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 520 530 0 0 {name=l84 lab=VCM}
-C {lab_pin.sym} 800 -330 0 0 {name=l85 lab=OUT}
-C {lab_pin.sym} 800 -270 0 0 {name=l86 lab=VSS}
-C {lab_pin.sym} 800 -210 0 0 {name=l87 lab=MID_H}
-C {lab_pin.sym} 800 -150 0 0 {name=l88 lab=VSS}
-C {lab_pin.sym} 800 190 0 0 {name=l89 lab=MID_U}
-C {lab_pin.sym} 800 250 0 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 800 590 0 0 {name=l91 lab=MID_D}
-C {lab_pin.sym} 800 650 0 0 {name=l92 lab=VSS}

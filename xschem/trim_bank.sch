@@ -473,18 +473,6 @@ C {lab_pin.sym} 1840 700 0 0 {name=l348 lab=LO0}
 C {lab_pin.sym} 1880 700 0 0 {name=l349 lab=VSS}
 C {lab_pin.sym} 1880 730 0 0 {name=l350 lab=VSS}
 T {LO = T xor APPLY to the VSS leg, HI = its inverse to the VREF2 leg} -500 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 -830 0 0 {name=l351 lab=INP}
-C {lab_pin.sym} 1200 -770 0 0 {name=l352 lab=VSS}
-C {lab_pin.sym} 1300 -830 0 0 {name=l353 lab=B4}
-C {lab_pin.sym} 1300 -770 0 0 {name=l354 lab=VSS}
-C {lab_pin.sym} 1400 -830 0 0 {name=l355 lab=B3}
-C {lab_pin.sym} 1400 -770 0 0 {name=l356 lab=VSS}
-C {lab_pin.sym} 1500 -830 0 0 {name=l357 lab=B2}
-C {lab_pin.sym} 1500 -770 0 0 {name=l358 lab=VSS}
-C {lab_pin.sym} 1600 -830 0 0 {name=l359 lab=B1}
-C {lab_pin.sym} 1600 -770 0 0 {name=l360 lab=VSS}
-C {lab_pin.sym} 1700 -830 0 0 {name=l361 lab=B0}
-C {lab_pin.sym} 1700 -770 0 0 {name=l362 lab=VSS}
 T {half-step unit: one more unit, moved from VSS to VREF2 by HALF in conversion only, never in the search, so the search's truncation is centred to plus and minus half a code step} 0 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 560 0 0 {name=C5_0 model=cap_mim_m3_1 W=1.40 L=1.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 530 0 0 {name=l901 lab=INP}
@@ -519,5 +507,3 @@ C {lab_pin.sym} 2280 700 0 0 {name=l923 lab=LOH}
 C {lab_pin.sym} 2320 670 0 0 {name=l924 lab=HIH}
 C {lab_pin.sym} 2320 700 0 0 {name=l925 lab=VSS}
 C {lab_pin.sym} 2320 730 0 0 {name=l926 lab=VSS}
-C {lab_pin.sym} 1800 -830 0 0 {name=l927 lab=BH}
-C {lab_pin.sym} 1800 -770 0 0 {name=l928 lab=VSS}
