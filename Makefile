@@ -31,7 +31,7 @@ clean:
 # Run the typical conversion. signoff sim exits non-zero while any of the bench's
 # rows stands unmeasured, so accept its status only where each row that is not met
 # is one of the open items; a failed run leaves every row unmeasured and still fails.
-convert: netlist logic layout
+convert: netlist logic model layout
 	@mkdir -p build
 	signoff sim signoff/mocspan.toml convert --corner tt > build/convert.log 2>&1; cat build/convert.log
 	@grep -q '^row ' build/convert.log || { echo "convert: the bench printed no rows" >&2; exit 1; }
@@ -47,10 +47,10 @@ pytest:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # run every sign-off configuration; only SIGNOFF PASS or OPEN lets this pass
-signoff: netlist logic layout
+signoff: netlist logic model layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run -j $(shell nproc) $$config || exit 1; \
 	done
 
-test: netlist logic layout pytest logic-tb signoff
+test: netlist logic model layout pytest flow-test logic-tb signoff

@@ -55,13 +55,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R9
      - The fs/3 interleaving spur sits between bins of a 4096-point record, so a single-bin reading is up to 1.65 dB low.
      - minor
-     - SFDR sums the spur's leaked bins.
-     - unit test of the SFDR measurement (part of the model, not built yet).
+     - SFDR sums the spur's leaked bins over plus and minus 3 bins around each expected spur (harmonics, fs/3 and fs/3 plus and minus the signal, folded).
+     - ``tests/test_spectrum.py``: a spur at bin 1365.33 reads its known level within 0.5 dB and more than 1 dB below its largest single bin; ``sfdr`` row of the calibration bench.
    * - S1
      - Capacitor ratios read from the netlist miss the comparator gate, mux junctions and routes on each node; 40 fF extra on the auxiliary node shrinks its steps by 5% and SNDR to about 37 dB while the model still reports 40.5 dB.
      - serious
-     - The model must take the steps measured at each corner with every load connected (array-steps bench), not netlist ratios.
-     - ``steps`` bench at every corner and its ``array_ratio`` row (MSB B step against 16 auxiliary steps within 0.2 LSB); the model, not built yet, must read these steps.
+     - The model takes the steps measured at each corner with every load connected, not netlist ratios. The conversion bench runs the steps deck at its own corner and passes every MSB and auxiliary step to the model. The calibration bench does not measure the steps, because the deck would add about 1.5 minutes to each of its 40 runs, so its model keeps the drawn ratios and the ``array_ratio`` row bounds what that leaves out.
+     - ``steps`` bench at every corner and its ``array_ratio`` row (MSB B step against 16 auxiliary steps within 0.2 LSB); ``agreement`` row of the conversion bench at every corner.
    * - S2
      - The auxiliary top plates run to the muxes of all three slices, but wire loads lived only in the leaf cells, so the route between slices (about 40 fF) would vanish after the slice is extracted.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - LSB decisions saw about 2 mV more on INN than the trim removed, and the search truncates (0 to +1 trim step), so every level off at tt lay in the top quarter and a saved node or a time-step cap changed the count.
      - serious
      - A half-step unit in the trim bank moves once with APPLY in conversion only, so the residual is centred to plus and minus half a step (D4). At tt all 32 levels now convert exactly. On the schematic slow_cold still put 3 levels (86, 90, 94) one code low. On the extracted slice (CI run of commit e63615a) the conversion bench puts 4 levels one code low at tt, 14 at slow_hot, 8 at slow_cold and none at fast_hot, all above mid-scale and all low. The calibration bench traces them to INN on an array at the high and low common mode, which reads up to +5.6 mV against the trim found on H. The cause is not found, so this case stays open (``codes_margin`` in ``signoff/pending``).
-     - ``convert`` bench at every corner (levels off printed per level); the 0.05 ns step check is not built yet and stands in ``signoff/pending``.
+     - ``convert`` bench at every corner (levels off printed per level); ``make stepcheck`` with the time step capped at 0.05 ns gave exactly the codes of the 0.25 ns run at tt and at slow_cold (run outside CI on the extracted slice).
    * - C3
      - The untrimmed offset carried about +10 mV from the circuit around the comparators at fast_hot, so the trim spent its range on it.
      - serious

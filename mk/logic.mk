@@ -2,7 +2,7 @@
 
 IVERILOG ?= iverilog
 VVP ?= vvp
-LOGIC_RTL := rtl/sequencer.sv rtl/msb_sar.sv rtl/lsb_sar.sv rtl/offset_search.sv \
+LOGIC_RTL := rtl/sequencer.sv rtl/msb_sar.sv rtl/lsb_sar.sv rtl/offset_search.sv rtl/clock_gate.sv \
              rtl/code_output.sv rtl/mocspan_logic.sv
 LOGIC_FLAGS := -g2012 -Wall
 
@@ -14,7 +14,7 @@ build/logic/mocspan_cosim.vvp: $(LOGIC_RTL) rtl/mocspan_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(LOGIC_FLAGS) -s mocspan_cosim -o $@ $^
 
-build/logic/logic_tb.vvp: $(LOGIC_RTL) rtl/tb/logic_tb.sv
+build/logic/logic_tb.vvp: $(LOGIC_RTL) model/mocspan_model.sv rtl/tb/logic_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(LOGIC_FLAGS) -s logic_tb -o $@ $^
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BITS, waveforms
+from . import BITS, model, parameters, spectrum, waveforms
 from .bench import (CLOCK, ENABLE_AT, FIRST_EDGE, SimulationError, analog_instance, clock_lines, deck_head, link_logic,
                     logic_nets, next_edge, run_ngspice)
 
@@ -20,9 +20,8 @@ STEP_CLOCKS = 10
 LOGIC_DELAY = 0.81e-9
 EDGE_TIME = 100e-12
 
-# Comparator input noise from the .noise estimate of the comparator noise bench.
-# Devices are silent in transient, so a bench source stands in for it.
-NOISE_VOLTS = 0.26e-3
+# Devices are silent in transient, so a bench source carries the comparator's
+# input noise, sized from the .noise estimate of the comparator noise deck.
 NOISE_FARADS = 0.1e-15
 TOP_FARADS = 1.22e-12
 
@@ -112,13 +111,13 @@ def search_saved():
     return saved
 
 
-def search_deck(header, netlist, vdd, vref1, vref2):
+def search_deck(header, netlist, vdd, vref1, vref2, noise):
     nets = " ".join(logic_nets())
     outputs = "dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid dch1 dch0 ready"
     saved = search_saved()
     lines = [
         "* Mocspan calibration: offset search",
-        *circuit(header, netlist, vdd, vref1, vref2, NOISE_VOLTS),
+        *circuit(header, netlist, vdd, vref1, vref2, noise),
         '.include "logic_cosim.spice"',
         f"xlogic clkl enl cmp0 cmp1 cmp2 {nets} {outputs} vdd 0 logic_cosim",
         ".save " + " ".join(saved),
@@ -589,6 +588,57 @@ def figures(codes, vcm_release, fits, found, halves, vref1):
     return result
 
 
+# Model
+
+SINE_CYCLES = 601
+DRAWS = 100
+
+
+def model_parameters(result, vcm, noise, sharing):
+    """The model with this run's three comparators and the mux's sharing at this corner.
+
+    The offsets are the trips measured here, so the pedestal at mid-scale and the
+    mux's injection are already inside them and the model adds neither. The
+    capacitor steps stay as drawn, because this bench does not measure them.
+    """
+    def each(name, scale=1e-3):
+        return tuple(result[f"{name}_slice{k}"] * scale for k in range(SLICES))
+
+    def against_h(kind):
+        return tuple((result[f"trimmed_{kind}_mv_slice{k}"] - result[f"trimmed_h_mv_slice{k}"]) * 1e-3
+                     for k in range(SLICES))
+
+    return parameters.with_figures(
+        measured={
+            "vcm": vcm,
+            "offset": each("untrimmed_mv"),
+            "trim_step": each("trim_step_mv"),
+            "half_step": each("half_step_in_steps", 1.0),
+            "array_offset_low": against_h("low"),
+            "array_offset_mid": against_h("mid"),
+            "array_offset_high": against_h("high"),
+            "noise": noise,
+        },
+        mux={"share_fraction": sharing["share_fraction"]},
+    )
+
+
+def model_figures(folder, fitted):
+    """SNDR and SFDR of a -1 dBFS sine, and the worst DNL over the mismatch draws."""
+    start = clock_time.monotonic()
+    sine = [code for _, code in model.run(fitted, model.sine_inputs(cycles=SINE_CYCLES), folder / "model_sine")]
+    print(f"calibration: model sine of {len(sine)} samples after {clock_time.monotonic() - start:.0f} s", flush=True)
+    records = model.run_draws(fitted, model.ramp_inputs(), folder / "model_draws", draws=DRAWS, workers=1)
+    dnl, index = spectrum.worst_dnl([[code for _, code in record] for record in records], source="ramp")
+    print(f"calibration: model DNL over {DRAWS} draws after {clock_time.monotonic() - start:.0f} s", flush=True)
+    return {
+        "sndr_db": spectrum.sndr_db(sine, SINE_CYCLES),
+        "sfdr_dbc": spectrum.sfdr_dbc(sine, SINE_CYCLES),
+        "dnl_lsb": dnl,
+        "dnl_worst_draw": index,
+    }
+
+
 # Command
 
 def main():
@@ -600,10 +650,14 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     start = clock_time.monotonic()
     try:
+        # estimate the comparator's noise at this corner
+        noise = parameters.comparator_noise(folder, header, netlist)
+        print(f"calibration: comparator noise {noise * 1e3:.3f} mV rms (.noise estimate)", flush=True)
+
         # run the logic's own search
         link_logic(folder)
         print(f"calibration: offset search at {corner} in {folder}", flush=True)
-        (folder / "search.sp").write_text(search_deck(header, netlist, vdd, vref1, vref2))
+        (folder / "search.sp").write_text(search_deck(header, netlist, vdd, vref1, vref2, noise))
         run_ngspice(folder, "search.sp", "search.log")
         codes, vcm, fits = read_search(waveforms.read_table(folder / "search.dat", search_saved()), vdd)
         print(f"calibration: codes {codes} after {clock_time.monotonic() - start:.0f} s", flush=True)
@@ -619,14 +673,20 @@ def main():
         found = offsets(brackets, array_shifts(table, plan), measured_vcm)
         halves = half_steps(table, plan, codes, fits)
         print(f"calibration: {len(plan)} samples measured after {clock_time.monotonic() - start:.0f} s", flush=True)
-    except (SimulationError, MeasurementError, waveforms.WaveformError) as error:
+        result = figures(codes, vcm, fits, found, halves, vref1)
+
+        # run the model with these three comparators
+        sharing = parameters.mux_sharing(folder, header, netlist)
+        fitted = model_parameters(result, measured_vcm, noise, sharing)
+        result.update(model_figures(folder, fitted))
+    except (SimulationError, MeasurementError, waveforms.WaveformError, model.ModelError, ValueError) as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1
 
     for (k, kind), (offset, width) in found.items():
         spread = f"within {width * 1e3:.3f} mV" if width >= 0 else f"moving {-width * 1e3:.3f} mV with the slice's history"
         print(f"calibration: slice {k} {kind:4s} offset {offset * 1e3:+.3f} mV {spread}")
-    for name, value in figures(codes, vcm, fits, found, halves, vref1).items():
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
 

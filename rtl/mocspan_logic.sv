@@ -44,6 +44,7 @@ module mocspan_logic (
     logic [1:0]      code_channel;
     logic [2:0][1:0] msb_code;
     logic [1:0][4:0] lsb_code;
+    logic            search_clock, search_clk;
 
     sequencer sequencer (
         .clk, .en,
@@ -52,12 +53,16 @@ module mocspan_logic (
         .msb_first, .msb_second, .msb_clear,
         .lsb_decide, .lsb_last, .lsb_index, .lsb_owner,
         .search_load, .search_count, .search_decide, .search_bit,
+        .search_clock,
         .code_done, .code_channel, .code_array
     );
 
     // The comparator clock runs exactly while the trim bank is applied
     assign tie = {3{tie_any}};
     assign cen = apply;
+
+    // Stop the search's clock once conversion starts
+    clock_gate search_gate (.clk, .enable(search_clock), .gated(search_clk));
 
     // Resolve and trim each channel
     for (genvar k = 0; k < 3; k++) begin : channel
@@ -70,7 +75,7 @@ module mocspan_logic (
         );
 
         offset_search search (
-            .clk, .en,
+            .clk(search_clk), .en,
             .decision(cmp[k]),
             .load(search_load), .count(search_count), .decide(search_decide),
             .bit_index(search_bit),

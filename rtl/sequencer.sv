@@ -35,6 +35,9 @@ module sequencer (
     output logic            search_decide,
     output logic [2:0]      search_bit,
 
+    // search clock gate enable, for the clock after this one
+    output logic            search_clock,
+
     // finished sample
     output logic            code_done,
     output logic [1:0]      code_channel,
@@ -59,13 +62,13 @@ module sequencer (
     logic [2:0]      active, active_next;
     logic [2:0][3:0] phase, phase_next;
     logic [2:0]      array, array_next;
-    logic [2:0]      second_sample;
+    logic [2:0]      second_sample, second_sample_next;
     logic [2:0]      lsb_phase;
-    logic [2:0][4:0] slot, slot_next;
+    logic [2:0][4:0] slot_next;
 
     // split outputs, one half per clock edge
     logic [2:0] hrst_on_rise, hrst_on_fall;
-    logic [1:0] arst_on_rise, arst_block, arst_on_fall;
+    logic [1:0] arst_on_rise, arst_pass, arst_on_fall;
 
     // Count channel k's slot in the rotation. The rotation spans two cycles of
     // every channel, so the slot also tells which auxiliary array a sample uses.
@@ -110,25 +113,50 @@ module sequencer (
         endcase
     end
 
-    // Decode channel positions
+    // Decode the next channel positions
     always_comb begin
         for (int k = 0; k < 3; k++) begin
-            slot[k]          = channel_slot(count, k);
-            second_sample[k] = slot[k] >= 5'd9;
-            phase[k]         = second_sample[k] ? 4'(slot[k] - 5'd9) : 4'(slot[k]);
-            array[k]         = 1'(k % 2) ^ second_sample[k];
-            active[k]        = mode == CONVERT && (warm || count >= 5'(3 * k));
-            lsb_phase[k]     = active[k] && phase[k] >= 4'd3 && phase[k] <= 4'd7;
-
-            slot_next[k]     = channel_slot(count_next, k);
-            phase_next[k]    = slot_next[k] >= 5'd9 ? 4'(slot_next[k] - 5'd9) : 4'(slot_next[k]);
-            array_next[k]    = 1'(k % 2) ^ (slot_next[k] >= 5'd9);
-            active_next[k]   = mode_next == CONVERT && (warm_next || count_next >= 5'(3 * k));
+            slot_next[k]          = channel_slot(count_next, k);
+            second_sample_next[k] = slot_next[k] >= 5'd9;
+            phase_next[k]         = second_sample_next[k] ? 4'(slot_next[k] - 5'd9) : 4'(slot_next[k]);
+            array_next[k]         = 1'(k % 2) ^ second_sample_next[k];
+            active_next[k]        = mode_next == CONVERT && (warm_next || count_next >= 5'(3 * k));
         end
     end
 
-    // Synchronise EN in two stages, then allow one clock for the clock gate
+    // Register the channel positions with the count, so that the falling-edge
+    // registers see them a clock-to-output after the rising edge rather than
+    // after the rotation arithmetic. The reset values are those of count zero.
     always_ff @(posedge clk or negedge en)
+        if (!en) begin
+            second_sample <= 3'b110;
+            phase         <= {4'd3, 4'd6, 4'd0};
+            array         <= 3'b100;
+            active        <= '0;
+        end else begin
+            second_sample <= second_sample_next;
+            phase         <= phase_next;
+            array         <= array_next;
+            active        <= active_next;
+        end
+
+    // Mark the LSB phases
+    always_comb
+        for (int k = 0; k < 3; k++)
+            lsb_phase[k] = active[k] && phase[k] >= 4'd3 && phase[k] <= 4'd7;
+
+    // Open the search's clock gate one clock ahead, because the gate latches
+    // its enable at the rising edge that starts the high phase before each
+    // falling edge. The search runs until conversion starts.
+    assign search_clock = mode_next == HOLD || mode_next == SEARCH;
+
+    // Stop the start-up registers once conversion is warm. They hold their
+    // values from then on, and EN's reset opens the gate again.
+    logic start_clk;
+    clock_gate start_gate (.clk, .enable(!(mode == CONVERT && warm)), .gated(start_clk));
+
+    // Synchronise EN in two stages, then allow one clock for the clock gate
+    always_ff @(posedge start_clk or negedge en)
         if (!en)
             enable_sync <= '0;
         else
@@ -138,16 +166,20 @@ module sequencer (
 
     // Register the state
     always_ff @(posedge clk or negedge en)
-        if (!en) begin
-            mode  <= IDLE;
+        if (!en)
             count <= '0;
-            step  <= '0;
-            warm  <= 1'b0;
-        end else begin
-            mode  <= mode_next;
+        else
             count <= count_next;
-            step  <= step_next;
-            warm  <= warm_next;
+
+    always_ff @(posedge start_clk or negedge en)
+        if (!en) begin
+            mode <= IDLE;
+            step <= '0;
+            warm <= 1'b0;
+        end else begin
+            mode <= mode_next;
+            step <= step_next;
+            warm <= warm_next;
         end
 
     // Register the rising-edge switches from the next state
@@ -157,7 +189,7 @@ module sequencer (
             tie          <= 1'b0;
             hrst_on_rise <= '0;
             arst_on_rise <= '0;
-            arst_block   <= '0;
+            arst_pass    <= '0;
         end else begin
             tie <= mode_next == HOLD || (mode_next == SEARCH && count_next == '0);
             for (int k = 0; k < 3; k++) begin
@@ -168,10 +200,10 @@ module sequencer (
             for (int j = 0; j < 2; j++) begin
                 arst_on_rise[j] <= mode_next == HOLD || mode_next == SEARCH
                                    || (mode_next == CONVERT && !warm_next && count_next < 5'(3 + 3 * j));
-                arst_block[j] <= 1'b0;
+                arst_pass[j] <= 1'b1;
                 for (int k = 0; k < 3; k++)
                     if (active_next[k] && array_next[k] == 1'(j) && phase_next[k] == 4'd3)
-                        arst_block[j] <= 1'b1;
+                        arst_pass[j] <= 1'b0;
             end
         end
 
@@ -214,9 +246,31 @@ module sequencer (
     // Join the halves. HRST rises at the falling edge of p3 and opens at the
     // rising edge of p1; ARST closes for half a clock from the falling edge of
     // p8. Each input of these gates changes only while the other holds the
-    // output, so they cannot glitch.
+    // output, so they cannot glitch. arst_pass holds the inverse of the block,
+    // and its reset value is never seen, because arst_on_fall stays low until
+    // conversion and arst_pass loads at every rising edge before that.
+`ifdef SYNTHESIS
+    // Build each join from inverters and a nand2 by hand. The or2 and a21o that
+    // synthesis picks take 0.4 to 0.5 ns at the slow corner, which with the
+    // clock tree and the register breaks the 2.1 ns output budget.
+    logic [2:0] hrst_rise_low, hrst_fall_low;
+    logic [1:0] arst_rise_low, arst_fall_low;
+
+    for (genvar k = 0; k < 3; k++) begin : hrst_join
+        sky130_fd_sc_hd__inv_2 rise_invert (.A(hrst_on_rise[k]), .Y(hrst_rise_low[k]));
+        sky130_fd_sc_hd__inv_2 fall_invert (.A(hrst_on_fall[k]), .Y(hrst_fall_low[k]));
+        sky130_fd_sc_hd__nand2_4 join_gate (.A(hrst_rise_low[k]), .B(hrst_fall_low[k]), .Y(hrst[k]));
+    end
+
+    for (genvar j = 0; j < 2; j++) begin : arst_join
+        sky130_fd_sc_hd__inv_2 rise_invert (.A(arst_on_rise[j]), .Y(arst_rise_low[j]));
+        sky130_fd_sc_hd__nand2_2 fall_gate (.A(arst_on_fall[j]), .B(arst_pass[j]), .Y(arst_fall_low[j]));
+        sky130_fd_sc_hd__nand2_4 join_gate (.A(arst_rise_low[j]), .B(arst_fall_low[j]), .Y(arst[j]));
+    end
+`else
     assign hrst = hrst_on_rise | hrst_on_fall;
-    assign arst = arst_on_rise | (arst_on_fall & ~arst_block);
+    assign arst = arst_on_rise | (arst_on_fall & arst_pass);
+`endif
 
     // Decode the register strobes
     always_comb begin

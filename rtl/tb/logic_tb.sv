@@ -6,41 +6,51 @@ module logic_tb;
     localparam real PERIOD         = 10.0;
     localparam real VCM            = 0.5;
     localparam real LSB            = 1.0 / 128.0;
-    localparam real TRIM_STEP      = 0.78e-3;
-    localparam real DECISION_DELAY = 2.8;
+    localparam real FORCE_OFFSET   = 10e-3;
     localparam int  ENABLE_CLOCKS  = 79;
     localparam int  MAX_SAMPLES    = 1024;
+    localparam int  SEARCH         = 2;
+    localparam int  CONVERT        = 3;
 
-    // clock, gate and comparators
-    logic       clock_source = 1'b0;
-    logic       gate_open    = 1'b0;
-    logic       en;
-    logic       clk;
-    logic [2:0] cmp          = '0;
+    // clock, enable and input
+    logic clock_source = 1'b0;
+    logic en;
+    real  vin = VCM;
 
-    // logic outputs
+    // model outputs
+    logic [6:0] dout;
+    logic       dvalid, ready;
+    logic [1:0] dch;
+
+    mocspan_model model (.clock(clock_source), .en, .vin, .dout, .dvalid, .dch, .ready);
+
+    always #(PERIOD / 2) clock_source = !clock_source;
+
+    // logic outputs inside the model
+    logic            clk;
     logic [2:0]      track, tie, hrst, up1, dn1, up0, dn0, apply, half, sh, su, sd, cen;
     logic [2:0][4:0] trim;
     logic [1:0]      arst;
     logic [1:0][3:0] au, ad;
-    logic [6:0]      dout;
-    logic            dvalid, ready;
-    logic [1:0]      dch;
 
-    mocspan_logic dut (
-        .clk, .en, .cmp,
-        .track, .tie, .hrst, .up1, .dn1, .up0, .dn0, .trim, .apply, .half, .sh, .su, .sd, .cen,
-        .arst, .au, .ad,
-        .dout, .dvalid, .dch, .ready
-    );
-
-    // Run the clock and gate it as the input stage does, with a latch that
-    // follows EN while the clock is low, so the first rising edge after EN passes
-    always #(PERIOD / 2) clock_source = !clock_source;
-    always @(clock_source or en)
-        if (!clock_source)
-            gate_open = en;
-    assign clk = clock_source & gate_open;
+    assign clk   = model.clk;
+    assign track = model.track;
+    assign tie   = model.tie;
+    assign hrst  = model.hrst;
+    assign up1   = model.up1;
+    assign dn1   = model.dn1;
+    assign up0   = model.up0;
+    assign dn0   = model.dn0;
+    assign trim  = model.trim;
+    assign apply = model.apply;
+    assign half  = model.half;
+    assign sh    = model.sh;
+    assign su    = model.su;
+    assign sd    = model.sd;
+    assign cen   = model.cen;
+    assign arst  = model.arst;
+    assign au    = model.au;
+    assign ad    = model.ad;
 
     // results
     int passed = 0;
@@ -56,11 +66,8 @@ module logic_tb;
         end
     endtask
 
-    // analog state
+    // offsets of this run, trip convention: a channel decides high once INP - INN exceeds it
     real offset[3];
-    real level[3];
-    real top[3];
-    real aux[2];
 
     // stimulus and expected codes
     real levels[MAX_SAMPLES];
@@ -68,17 +75,21 @@ module logic_tb;
     int  level_next  = 0;
     int  expected_code[MAX_SAMPLES];
     int  expected_channel[MAX_SAMPLES];
+    bit  expected_beyond[MAX_SAMPLES];
     int  expected_head = 0;
     int  expected_tail = 0;
 
     // counters kept by the monitors
     int clocks_since_enable = 0;
     int first_code_clock    = -1;
+    int first_channel       = -1;
     int ready_clock         = -1;
     int tie_rise_clock      = -1;
     int tie_fall_clock      = -1;
     int codes_checked       = 0;
     int code_errors         = 0;
+    int beyond_checked      = 0;
+    int beyond_errors       = 0;
     int select_errors       = 0;
     int edge_errors         = 0;
     int decision_errors     = 0;
@@ -93,21 +104,27 @@ module logic_tb;
     int ready_drops         = 0;
     int channel_start_clock[3];
 
-    function automatic int ideal_code(input real volts);
+    function automatic int clamp_code(input real codes);
         int code;
-        code = $floor(volts / LSB);
+        code = $floor(codes);
         return code < 0 ? 0 : code > 127 ? 127 : code;
     endfunction
 
-    function automatic real trim_shift(input logic [4:0] code);
-        return (2.0 * code - 31.0) * TRIM_STEP;
+    function automatic real trim_shift(input int k, input int code);
+        return model.trim_step[k] * (code - 15.5);
     endfunction
 
-    // Search with an ideal comparator: keep a bit while INP + offset stays at or below INN
-    function automatic int ideal_trim(input real channel_offset);
-        int code = 0;
-        for (int b = 4; b >= 0; b--)
-            if (trim_shift(5'(code | (1 << b))) + channel_offset <= 0.0)
+    // Take the residual offset that a channel's trim leaves in conversion, half step included
+    function automatic real residual(input int k);
+        return trim_shift(k, trim[k]) + model.half_step[k] * model.trim_step[k] - offset[k];
+    endfunction
+
+    // Search with an ideal comparator: keep a bit while INP stays at or below INN + offset
+    function automatic int ideal_trim(input int k, input real channel_offset, input int first_bit = 4,
+                                      input int start = 0);
+        int code = start;
+        for (int b = first_bit; b >= 0; b--)
+            if (trim_shift(k, code | (1 << b)) - channel_offset <= 0.0)
                 code |= 1 << b;
         return code;
     endfunction
@@ -117,55 +134,31 @@ module logic_tb;
         if (en)
             clocks_since_enable++;
 
-    // Model the auxiliary arrays: 8-4-2-1 LSB steps up or down from VCM
-    function automatic real array_level(input logic [3:0] up, input logic [3:0] down);
-        real volts = VCM;
-        for (int i = 0; i < 4; i++)
-            volts += ((up[i] ? 1.0 : 0.0) - (down[i] ? 1.0 : 0.0)) * (1 << i) * LSB;
-        return volts;
-    endfunction
-
-    always @(au or ad) begin
-        aux[0] = array_level(au[0], ad[0]);
-        aux[1] = array_level(au[1], ad[1]);
-    end
-
-    // Model each channel's array, hold node and comparator
     for (genvar k = 0; k < 3; k++) begin : channel
 
-        logic decision = 1'b0;
-        always @(decision) cmp[k] = decision;
-
-        // Take the next level when the channel starts tracking
+        // Drive the next level while the channel tracks
         always @(posedge track[k])
             if (en) begin
-                level[k] = level_next < level_count ? levels[level_next] : VCM + 0.5 * LSB;
+                real level;
+                level = level_next < level_count ? levels[level_next] : VCM + 0.5 * LSB;
+                vin   = level;
                 level_next++;
-                expected_code[expected_tail % MAX_SAMPLES]    = ideal_code(level[k]);
+                expected_code[expected_tail % MAX_SAMPLES]    = clamp_code(level / LSB + residual(k) / LSB);
                 expected_channel[expected_tail % MAX_SAMPLES] = k;
+                expected_beyond[expected_tail % MAX_SAMPLES]  = level < 0.0 || level > 1.0;
                 expected_tail++;
             end
 
         // Mark the end of the search at the first TRACK
         always @(posedge track[k]) tracked = 1'b1;
 
-        // Sample at the opening of TRACK or TIE
-        always @(negedge track[k]) top[k] = level[k];
-        always @(negedge tie[k]) top[k] = VCM;
-
-        // Decide while the clock is high, against the node that the mux selects
+        // Check the switches at each decision
         always @(posedge clk)
             if (cen[k]) begin
-                real inp, inn;
-                inp = top[k] + (apply[k] ? trim_shift(trim[k]) : 0.0)
-                      + (half[k] ? TRIM_STEP : 0.0)
-                      + (up1[k] ? 0.25 : 0.0) - (dn1[k] ? 0.25 : 0.0)
-                      + (up0[k] ? 0.125 : 0.0) - (dn0[k] ? 0.125 : 0.0);
-                inn = VCM;
                 case ({sh[k], su[k], sd[k]})
                     3'b100: if (hrst[k]) decision_errors++;
-                    3'b010: begin inn = aux[0]; if (arst[0]) decision_errors++; end
-                    3'b001: begin inn = aux[1]; if (arst[1]) decision_errors++; end
+                    3'b010: if (arst[0]) decision_errors++;
+                    3'b001: if (arst[1]) decision_errors++;
                     default: decision_errors++;
                 endcase
                 if (track[k] || tie[k] || !apply[k])
@@ -173,7 +166,6 @@ module logic_tb;
                 // the half-step unit moves in conversion only, with APPLY
                 if (half[k] != (apply[k] && tracked))
                     decision_errors++;
-                decision <= #(DECISION_DELAY) inp + offset[k] > inn;
             end
 
         // Check each trial code as TIE opens for a search step
@@ -209,19 +201,27 @@ module logic_tb;
     // Check every code against its level
     always @(posedge dvalid)
         if (en) begin
-            if (first_code_clock < 0)
+            if (first_code_clock < 0) begin
                 first_code_clock = clocks_since_enable;
+                first_channel    = dch;
+            end
             if (expected_head == expected_tail) begin
                 code_errors++;
             end else begin
                 int want, channel;
+                bit beyond;
                 want    = expected_code[expected_head % MAX_SAMPLES];
                 channel = expected_channel[expected_head % MAX_SAMPLES];
+                beyond  = expected_beyond[expected_head % MAX_SAMPLES];
                 if (dout != 7'(want) || dch != 2'(channel)) begin
                     if (code_errors < 5)
                         $display("  code %0d on channel %0d, expected %0d on channel %0d", dout, dch, want, channel);
                     code_errors++;
+                    if (beyond)
+                        beyond_errors++;
                 end
+                if (beyond)
+                    beyond_checked++;
                 expected_head++;
                 codes_checked++;
             end
@@ -254,7 +254,7 @@ module logic_tb;
             #(PERIOD / 4);
             if (en) begin
                 for (int k = 0; k < 3; k++)
-                    if (sh[k] + su[k] + sd[k] > 1 && dut.sequencer.mode != 0)
+                    if (sh[k] + su[k] + sd[k] > 1 && model.core.sequencer.mode != 0)
                         select_errors++;
                 if (su[0] + su[1] + su[2] > 1 || sd[0] + sd[1] + sd[2] > 1)
                     select_errors++;
@@ -281,7 +281,8 @@ module logic_tb;
             edge_errors++;
 
     // Check that the search holds still once READY rises
-    always @(dut.channel[0].search.votes or dut.channel[1].search.votes or dut.channel[2].search.votes or trim)
+    always @(model.core.channel[0].search.votes or model.core.channel[1].search.votes
+             or model.core.channel[2].search.votes or trim)
         if (en && ready)
             search_moves++;
 
@@ -290,13 +291,18 @@ module logic_tb;
         offset[0] = offset0;
         offset[1] = offset1;
         offset[2] = offset2;
+        for (int k = 0; k < 3; k++)
+            model.offset[k] = offset[k];
         clocks_since_enable = 0;
         first_code_clock    = -1;
+        first_channel       = -1;
         ready_clock         = -1;
         tie_rise_clock      = -1;
         tie_fall_clock      = -1;
         codes_checked       = 0;
         code_errors         = 0;
+        beyond_checked      = 0;
+        beyond_errors       = 0;
         select_errors       = 0;
         edge_errors         = 0;
         decision_errors     = 0;
@@ -320,32 +326,39 @@ module logic_tb;
         en = 1'b1;
     endtask
 
+    function automatic bit outputs_clear();
+        return {track, tie, hrst, up1, dn1, up0, dn0, trim, apply, half, sh, su, sd, cen, arst, au, ad,
+                dout, dvalid, dch, ready} == '0;
+    endfunction
+
     // Drop EN between clock edges and check that every output clears at once
     task automatic drop_enable(input string name);
         en = 1'b0;
         #0.001;
-        check({name, " outputs cleared at EN"},
-              {track, tie, hrst, up1, dn1, up0, dn0, trim, apply, half, sh, su, sd, cen, arst, au, ad, dout, dvalid, dch, ready} == '0);
+        check({name, " outputs cleared at EN"}, outputs_clear());
         #(20 * PERIOD);
-        check({name, " outputs held at 0"},
-              {track, tie, hrst, up1, dn1, up0, dn0, trim, apply, half, sh, su, sd, cen, arst, au, ad, dout, dvalid, dch, ready} == '0);
+        check({name, " outputs held at 0"}, outputs_clear());
     endtask
 
     // Check the start-up and the trim codes of a run
-    task automatic check_start(input string name);
+    task automatic check_start(input string name, input bit forced = 1'b0, input logic [2:0] forced_kept = '0);
         check({name, " first code"}, first_code_clock == ENABLE_CLOCKS && ready_clock == first_code_clock,
               $sformatf("at clock %0d of %0d, READY at clock %0d", first_code_clock, ENABLE_CLOCKS, ready_clock));
+        check({name, " first DCH"}, first_channel == 0, $sformatf("channel %0d", first_channel));
         check({name, " hold"}, tie_rise_clock == 4 && tie_fall_clock == 21,
               $sformatf("TIE clocks %0d to %0d", tie_rise_clock, tie_fall_clock));
         check({name, " trial codes"}, trial_errors == 0 && trial_steps == 15,
               $sformatf("%0d steps, %0d errors", trial_steps, trial_errors));
         for (int k = 0; k < 3; k++) begin
-            automatic int  want     = ideal_trim(offset[k]);
-            automatic real residual = trim_shift(trim[k]) + offset[k];
-            check($sformatf("%s trim of channel %0d", name, k),
-                  trim[k] == 5'(want) && residual <= 2.0 * TRIM_STEP && residual >= -2.0 * TRIM_STEP,
+            // a forced first bit can leave more than a step
+            automatic int  want = forced ? ideal_trim(k, offset[k], 3, forced_kept[k] ? 16 : 0)
+                                  : ideal_trim(k, offset[k]);
+            automatic real left = residual(k);
+            automatic bit  settled = forced || want == 0 || want == 31
+                                     || (left <= model.trim_step[k] && left >= -model.trim_step[k]);
+            check($sformatf("%s trim of channel %0d", name, k), trim[k] == 5'(want) && settled,
                   $sformatf("code %0d (ideal search %0d) for %.1f mV, %.2f mV left", trim[k], want,
-                            offset[k] * 1e3, residual * 1e3));
+                            offset[k] * 1e3, left * 1e3));
         end
     endtask
 
@@ -368,6 +381,26 @@ module logic_tb;
     task automatic wait_codes(input int count);
         wait (ready);
         wait (codes_checked >= count);
+    endtask
+
+    // Force the eight decisions of the first search step through the offsets,
+    // a pattern bit of 1 deciding INP above INN. Each offset is set a nanosecond
+    // after the edge before its decision.
+    task automatic force_first_step(input logic [2:0][7:0] pattern);
+        logic [7:0] decisions;
+        wait (model.core.sequencer.mode == SEARCH);
+        @(posedge clk);
+        for (int i = 0; i < 8; i++) begin
+            #1;
+            for (int k = 0; k < 3; k++) begin
+                decisions       = pattern[k];
+                model.offset[k] = decisions[i] ? -FORCE_OFFSET : FORCE_OFFSET;
+            end
+            @(posedge clk);
+        end
+        #1;
+        for (int k = 0; k < 3; k++)
+            model.offset[k] = offset[k];
     endtask
 
     // Drive one offset search alone through chosen decision patterns
@@ -412,28 +445,36 @@ module logic_tb;
 
     initial begin
         int count;
+        int quiet;
 
         $display("logic testbench");
         en      = 1'b0;
         vote_en = 1'b0;
-        for (int k = 0; k < 3; k++)
-            level[k] = VCM;
 
         $display("vote of the offset search");
         check_votes();
 
-        // Run 1: trim three offsets, then a ramp of code centres and quarter points
-        $display("run 1: offsets -20, 0 and +13 mV, ramp of 384 levels");
+        // Run 1: trim three offsets, then a ramp of code centres and quarter points and
+        // inputs beyond both ends of the range
+        $display("run 1: offsets -20, 0 and +13 mV, ramp of 384 levels and 6 beyond the range");
         count = 0;
         for (int code = 0; code < 128; code++) levels[count++] = (code + 0.5) * LSB;
         for (int code = 0; code < 128; code++) levels[count++] = (code + 0.25) * LSB;
         for (int code = 0; code < 128; code++) levels[count++] = (code + 0.75) * LSB;
+        levels[count++] = -0.3;
+        levels[count++] = 1.3;
+        levels[count++] = -1.5 * LSB;
+        levels[count++] = 1.0 + 1.5 * LSB;
+        levels[count++] = -0.25 * LSB;
+        levels[count++] = 1.0 + 0.25 * LSB;
         level_count = count;
         start_run(-20e-3, 0.0, 13e-3, 23.7);
         wait_codes(count);
         check_start("run 1");
         #(7 * PERIOD + 3.3);
         check_monitors("run 1", count);
+        check("run 1 codes saturate at 0 and 127", beyond_checked == 6 && beyond_errors == 0,
+              $sformatf("%0d checked, %0d wrong", beyond_checked, beyond_errors));
         drop_enable("run 1");
 
         // Run 2: drop EN in the middle of the search
@@ -441,7 +482,7 @@ module logic_tb;
         start_run(5e-3, -9e-3, 21e-3, 41.2);
         wait (clocks_since_enable == 47);
         #2.1;
-        check("run 2 search under way", !ready && dut.sequencer.mode == 2);
+        check("run 2 search under way", !ready && model.core.sequencer.mode == SEARCH);
         drop_enable("run 2");
 
         // Run 3: a new enable after both drops, with pseudo-random levels
@@ -455,6 +496,73 @@ module logic_tb;
         #(4 * PERIOD + 1.7);
         check_monitors("run 3", count);
         drop_enable("run 3");
+
+        // Run 4: drop EN while a channel resolves its LSBs
+        $display("run 4: EN falls mid-conversion");
+        count = 0;
+        for (int i = 0; i < 60; i++) levels[count++] = (((i * 53 + 7) % 128) + 0.5) * LSB;
+        level_count = count;
+        start_run(2e-3, -4e-3, 6e-3, 31.4);
+        wait_codes(20);
+        wait (model.core.sequencer.mode == CONVERT && (au != 0 || ad != 0) && clk);
+        #2.3;
+        check("run 4 conversion under way", ready && (su != 0 || sd != 0) && (au != 0 || ad != 0),
+              $sformatf("su %b sd %b", su, sd));
+        check_start("run 4");
+        check_monitors("run 4", 20);
+        drop_enable("run 4");
+
+        // Run 5: a short EN pulse dies in the synchroniser
+        $display("run 5: EN high for 1.5 clocks");
+        start_run(0.0, 0.0, 0.0, 22.6);
+        quiet = 1;
+        repeat (30) begin
+            #0.5;
+            if (!outputs_clear())
+                quiet = 0;
+        end
+        en = 1'b0;
+        repeat (100) begin
+            #0.5;
+            if (!outputs_clear())
+                quiet = 0;
+        end
+        check("run 5 every output stays low", quiet == 1);
+
+        // Run 6: majority ties in the first step, 4-4 and 3-5 clear, 5-3 keeps
+        $display("run 6: forced first-step decisions, 4-4, 5-3 and 3-5 low against high");
+        count = 0;
+        for (int code = 0; code < 128; code += 3) levels[count++] = (code + 0.5) * LSB;
+        level_count = count;
+        start_run(0.4e-3, -0.6e-3, 1.1e-3, 26.8);
+        fork
+            force_first_step({8'b11010110, 8'b00100101, 8'b01010101});
+            begin
+                wait (trial_steps == 6);
+                #0.01;
+                check("run 6 first bit of each channel", trim[0][4] == 1'b0 && trim[1][4] == 1'b1 && trim[2][4] == 1'b0,
+                      $sformatf("bit 4 of the trims: %b %b %b", trim[0][4], trim[1][4], trim[2][4]));
+            end
+        join
+        wait_codes(count);
+        check_start("run 6", 1'b1, 3'b010);
+        #(4 * PERIOD + 1.7);
+        check_monitors("run 6", count);
+        drop_enable("run 6");
+
+        // Run 7: offsets beyond the trim range end the search at 0 and 31
+        $display("run 7: offsets -30, +30 and -2 mV, trims at both ends, 128 code centres");
+        count = 0;
+        for (int code = 0; code < 128; code++) levels[count++] = (code + 0.5) * LSB;
+        level_count = count;
+        start_run(-30e-3, 30e-3, -2e-3, 19.3);
+        wait_codes(count);
+        check_start("run 7");
+        check("run 7 trims end at 0 and 31", trim[0] == 5'd0 && trim[1] == 5'd31,
+              $sformatf("codes %0d and %0d", trim[0], trim[1]));
+        #(4 * PERIOD + 1.7);
+        check_monitors("run 7", count);
+        drop_enable("run 7");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

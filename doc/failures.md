@@ -74,6 +74,10 @@ Each entry is a failure met while the blocks were designed, with its cause and t
 
 **Trip that moves with history.** At tt, 4 of 10 mismatch samples stopped with a crossed bracket, always for slice 1 with INN on its array at mid-scale. In each, the last middle sample, the only one that follows a high sample rather than a low one, decided against an earlier sample 0.75 to 1.5 mV away, so the trip moves with the slice's history by about that much. The cause is not found yet. A crossed bracket is now reported as that spread and counts at its farther end in the worst trimmed offset.
 
+**Noise of one corner at all four.** The search deck sized its comparator noise source from the noise bench's typical figure (0.26 mV rms) at every corner, while the .noise estimate reads 0.22 mV at slow_cold and 0.36 mV at fast_hot. The calibration bench now runs the comparator's .noise deck at its own corner first and sizes the source from it.
+
+**Search against the step control.** With the conversion's trtol raised from 1 to 7 (`set xtrtol=7`), the search deck at tt ran 30% faster, but two of three slices ended one trim code away and TOP less H at release moved by 0.2 mV. The decks keep trtol at 1.
+
 ## Slice layout
 
 **Slow comparator after extraction.** The first drawn comparator ran every internal node (DP, DN, XP, XN, TAIL) on long metal3 columns with VSS shields on both sides, which put 24 to 28 fF on each where the schematic had 1 fF. With the extracted slice, 1 mV took 3.3 ns to decide at slow_cold against the 2.8 ns budget, and the 1.5 fF difference between the two halves gave an 11 mV trip. The comparator was redrawn as one half mirrored about its axis, with cross-coupled pairs swapping tracks at the axis and no shields on its internal nodes. The nodes now carry 6.9 to 8.1 fF, the halves agree within 0.1 fF, and 1 mV is decided in 1.62 ns at slow_cold.
