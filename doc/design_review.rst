@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A slow-corner clock-to-output of 0.76 to 0.85 ns plus the clock tree and analog-side buffers overran the first plan's 1.0 ns logic budget in the low half clock.
      - minor
      - Low half re-split as 2.5 ns logic and 2.0 ns settling. The cosimulation delays every logic output by the slow Liberty clock-to-output (0.81 ns) ahead of kit buffers.
-     - flow bench slack row (not built yet).
+     - ``flow`` bench and ``slack`` row: the flow constrains every output to 2.1 ns from its launching edge (2.5 ns less the analog side's buffer) and reads +0.116 ns at the slow corner with a 5% derate (CI run of commit 9d2031f).
    * - R8
      - About 130 flip-flops at 45 fJ a clock take 0.85 to 0.9 mW with tree and data.
      - minor
-     - The search's registers hold still after READY; a clock gate for them is part of the flow work.
-     - logic_power row (not built yet).
+     - The search's registers and the start-up registers are clock gated once conversion runs. The routed logic still takes 1.277 mW, because the clock pins of its 143 flip-flops and a clock tree of clkbuf_16 cells cost more than the plan's 45 fJ a clock, so the converter's total of 1.564 mW misses 1.5 mW and stands in ``signoff/pending``.
+     - ``flow`` bench, ``logic_power`` row and the total power goal (CI run of commit 9d2031f).
    * - R9
      - The fs/3 interleaving spur sits between bins of a 4096-point record, so a single-bin reading is up to 1.65 dB low.
      - minor
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - C4
      - The calibration bench stopped in 3 of 40 CI runs, disagreed with the search by 0.9 mV, and took 7.5 minutes a run.
      - serious
-     - Rebuilt as two decks on the same netlist: the logic's own search, then a measurement deck in which ngspice stops before each sample and bisects every trip (INN on H, and on an array at the LSB phase's low, middle and high common mode) by moving VIN. A trip that moves with the slice's history is reported with that spread instead of stopping the run. Every one of the 40 runs of the CI run measured. A run takes about 3.1 minutes of one core alone at tt but 3.5 to 4.7 minutes under CI's eight parallel runs, so the 3-minute aim is not met there.
+     - Rebuilt as two decks on the same netlist: the logic's own search, then a measurement deck in which ngspice stops before each sample and bisects every trip (INN on H, and on an array at the LSB phase's low, middle and high common mode) by moving VIN. A trip that moves with the slice's history is reported with that spread instead of stopping the run. Every one of the 40 runs of the CI run measured. On the schematic slice a run took about 3.1 minutes of one core alone at tt. On the extracted slice, with the comparator's .noise deck and the model added, a run takes 6.1 to 8.5 minutes under CI's eight parallel runs (CI run of commit 9d2031f), so the aim is not met (``ci_time`` in ``signoff/pending``).
      - ``calibration`` bench, 10 samples at every corner.
    * - C5
      - Power-down was only simulated from zero initial conditions, and EN falling or rising again was simulated nowhere.

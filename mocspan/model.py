@@ -96,7 +96,7 @@ class Parameters:
     seed: int = 1
 
     # Mismatch draws. The kit's models give the MIM capacitor no local mismatch,
-    # so unit_sigma is an assumed relative sigma for one 38.2 fF unit. The offset
+    # so unit_sigma is an assumed relative sigma for one 47.0 fF unit. The offset
     # sigma is the architecture's comparator bound, which the search then trims,
     # and the offset left after the trim, on the array phase, has a sigma of one
     # trim step.

@@ -44,41 +44,79 @@ Sample s uses channel s mod 3 and auxiliary array s mod 2. The comparator's INP 
 
 ## Results
 
-The analog figures below come from transistor-level simulations in which each comparator slice is the extraction of its drawn layout and the other blocks are schematics with estimated wire loads, and the logic figures from the RTL in Icarus, where a self-checking testbench drives the logic through a behavioural model of the comparators and arrays. Rows not yet met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The analog figures below come from transistor-level simulations in which each comparator slice is the extraction of its drawn layout and the other blocks are schematics with estimated wire loads. The model figures come from the real-number model (`model/`) around the same logic RTL, with its parameters taken from block decks that the same bench runs at the same corner, and the logic figures from the RTL in Icarus and from the routed logic in the OpenROAD flow. Rows not yet met, and every part not built as planned, are listed in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the same figures as a user guide.
 
 | Row | Figure | Limit | tt | slow_hot | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | codes_tt, codes | worst code error over 32 levels at code centres, after calibration | at most 1 LSB | 1 | 1 | 1 | 0 | extracted slice | met |
 | enable_to_code | EN to the first calibrated code, same run | at most 1.5 us | 0.789 | 0.789 | 0.789 | 0.789 | extracted slice | met |
 | power | analog, interface buffers and references at 33.3 MS/s | at most 1.5 mW (tt) | 0.287 | 0.242 | 0.237 | 0.357 | extracted slice | met at tt, other corners reported |
+| agreement | model against transistors on the same 32 levels | at most 1 LSB | 1 | 1 | 1 | 0 | model and extracted slice | met |
 | powerdown | supply and reference current with EN low after operation, CLK running | at most 5 uA (fast_hot) | | | | 1.44 | extracted slice | met |
 | sampler_startup | track phases until the boosted gate settles | at most 2 | 1 | 1 | 1 | 1 | schematic | met |
 | array_ratio | MSB B step against 16 auxiliary LSB steps, loads connected | within 0.2 LSB | +0.028 | -0.107 | -0.140 | +0.121 | extracted slice | met |
 | (no row) | MSB A step against 32 auxiliary LSB steps | | +0.080 | -0.117 | -0.126 | +0.256 | extracted slice | reported, no spare at fast_hot |
-| logic_bench, logic_reset | testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus | met |
-| trimmed_offset | worst offset after the trim search, 10 samples | at most 0.5 LSB | 0.528 | 0.721 | 0.663 | 0.552 | extracted slice | missed, pending after three attempts |
-| trim_range | smallest margin of the untrimmed offset to the trim range, 10 samples | at least 0 mV | 14.2 | 19.5 | 19.0 | 6.3 | extracted slice | met |
-| sndr, sfdr, dnl, agreement | model figures | 39 dB, 50 dBc, 0.5 LSB, 1 LSB | | | | | model | pending |
-| logic_power, logic_leakage, routed, slack | routed logic | 1.5 mW, reported, 0, 0 ns | | | | | flow | pending |
+| mux_share | share of the H-to-array difference carried onto INN as the mux moves | at most 0.05 | 0.032 | 0.036 | 0.036 | 0.030 | schematic | met |
+| trimmed_offset | worst offset after the trim search, 10 samples | at most 0.5 LSB | 0.528 | 0.723 | 0.663 | 0.552 | extracted slice | missed, pending after three attempts |
+| trim_range | smallest margin of the untrimmed offset to the trim range, 10 samples | at least 0 mV | 14.2 | 19.3 | 19.1 | 6.3 | extracted slice | met |
+| sndr | model SNDR with this run's three channel offsets, -1 dBFS, 601 cycles in 4096 samples, worst of 10 samples | at least 39 dB | 41.05 | 40.93 | 40.75 | 39.50 | model, offsets from the extracted slice | met |
+| sfdr (stretch) | model SFDR of the same record, spurs summed over their leaked bins | at least 50 dBc | 46.3 | 46.5 | 46.2 | 43.6 | model | missed |
+| dnl (stretch) | worst DNL over 100 model mismatch draws, worst of 10 samples | at most 0.5 LSB | 0.77 | 0.77 | 0.82 | 0.77 | model | missed |
+| logic_bench, logic_reset | testbench failures around the model, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus | met |
+| routed | routing DRC and antenna violations | 0 | 0 | | | | routed logic | met |
+| slack | worst setup or hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 ns | +0.116 | | | | routed logic | met |
+| logic_power | routed logic at 100 MHz, activity from the logic testbench (mW) | at most 1.5 mW | 1.277 | | | | routed logic | met |
+| logic_leakage (stretch) | routed logic's leakage at the fast Liberty corner (uA) | reported | 0.0039 | | | | routed logic | reported |
+| total_power_mw (goal) | power plus logic_power at tt (mW) | at most 1.5 mW | 1.564 | | | | | missed, pending |
 
-Every figure comes from the benches of `signoff run signoff/mocspan.toml` as CI runs it (`make test`), in a run of `.ci/run` on a fresh clone of commit e63615a, at the corners of the locked limits. In that run each comparator slice is the extraction of its drawn layout, and signoff's report lists the other cells as simulated from their netlists. One code low is the worst error at three corners: 4 of the 32 levels at tt (98, 102, 107, 111), 14 at slow_hot and 8 at slow_cold, all above mid-scale, while fast_hot converts every level exactly. These errors follow the offset that an array decision sees at the LSB phase's high common mode (see the calibration below), and they stand in `signoff/pending` as `codes_margin`. The rotation of channels and auxiliary arrays in an earlier typical conversion run (commit e40c3b8) is plotted in `doc/plots/rotation.png`, and its code errors in `doc/plots/code_errors.png`.
+Every figure comes from the benches of `signoff run signoff/mocspan.toml` as CI runs it (`make test`), in a run of `.ci/run` on a fresh clone of commit 9d2031f, at the corners of the locked limits; the flow's figures are one run with its own Liberty corners. One code low is the worst error at three corners: 4 of the 32 levels at tt (98, 102, 107, 111), 14 at slow_hot (74 to 127) and 8 at slow_cold (90 to 127), all above mid-scale, while fast_hot converts every level exactly. These errors follow the offset that an array decision sees at the LSB phase's high common mode (see the calibration below), and they stand in `signoff/pending` as `codes_margin`. The model converts every level exactly at every corner, because the conversion bench gives it no array-phase offset, so `agreement` reads the transistors' own error. The conversion was also run with its time step capped at 0.05 ns (`make stepcheck`, outside CI) at tt and slow_cold, and every level gave exactly the code of the 0.25 ns run.
+
+![Transfer at the 32 levels](doc/plots/transfer.png)
 
 No block has a feedback amplifier, so no stability row applies. The bootstrapped sampler is the one self-biased block: its switch gate is driven from the boosted node, so its start-up from a discharged bootstrap capacitor is the `sampler_startup` row.
 
 ### Calibration
 
-The calibration bench runs two decks on the same netlist, so every device draws the same mismatch in both. The first runs the converter from power-down with its logic in d_cosim and lets the logic's own search trim the three comparators, with comparator noise coupled onto each top plate from the bench (0.26 mV rms, the `.noise` estimate of the comparator bench, because devices are silent in transient). The bench reads the final codes and, from the step of TOP as APPLY rises in each of the five search steps, the trim shift of every code. The second deck drives the logic nets from the bench with the found codes and HALF moving as in conversion, and ngspice stops before each sample to move VIN. Each sample follows the conversion's order (track, release of TOP and H, APPLY, one decision on H, the mux to an array, one decision on the array), and every trip is found by bisection over plus and minus 6 mV: INN on H, and INN on an array at the LSB phase's middle, low (array 15 units down) and high (15 units up) common mode. The resolution is 0.75 mV or better. A trip that moves with the slice's history by more than that is reported with its spread and counts at its farther end. The untrimmed offset and the trim range follow from the trip on H and the measured shift line.
+The calibration bench first runs the comparator's .noise deck at its corner, because devices are silent in transient and the bench couples a seeded noise source of that size onto each top plate. It then runs two decks on the same netlist, so every device draws the same mismatch in both. The first runs the converter from power-down with its logic in d_cosim and lets the logic's own search trim the three comparators. The bench reads the final codes and, from the step of TOP as APPLY rises in each of the five search steps, the trim shift of every code. The second deck drives the logic nets from the bench with the found codes and HALF moving as in conversion, and ngspice stops before each sample to move VIN. Each sample follows the conversion's order (track, release of TOP and H, APPLY, one decision on H, the mux to an array, one decision on the array), and every trip is found by bisection over plus and minus 6 mV: INN on H, and INN on an array at the LSB phase's middle, low (array 15 units down) and high (15 units up) common mode. The resolution is 0.75 mV or better. A trip that moves with the slice's history by more than that is reported with its spread and counts at its farther end. The untrimmed offset and the trim range follow from the trip on H and the measured shift line. Last, the model runs with this run's three comparators (untrimmed offset, trim step, half step and the array-phase points) and the mux's sharing from the mux deck: a 4096-sample sine for SNDR and SFDR, and 100 mismatch draws of a ramp for DNL. The bench does not measure the capacitor steps, so its model keeps the drawn ratios.
 
-| Figure, 10 samples, CI run of commit e63615a | tt | slow_hot | slow_cold | fast_hot |
+| Figure, 10 samples, CI run of commit 9d2031f | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|
-| worst trimmed offset (LSB) | 0.528 | 0.721 | 0.663 | 0.552 |
-| samples over 0.5 LSB | 1 | 8 | 7 | 1 |
-| smallest trim margin (mV) | 14.2 | 19.5 | 19.0 | 6.3 |
-| untrimmed offset, mean and standard deviation over 30 slices (mV) | +4.7, 3.9 | +3.2, 3.7 | +2.6, 3.8 | +9.0, 4.8 |
-| H less array at mid-scale, mean and standard deviation (mV) | -1.0, 0.8 | -1.0, 0.6 | -1.1, 0.5 | -0.4, 1.1 |
-| residual on H, in trim steps, least to greatest | -1.01 to +0.57 | -0.52 to +1.05 | -0.50 to +0.84 | -1.06 to +0.76 |
+| comparator noise, .noise estimate (mV rms) | 0.26 | 0.28 | 0.22 | 0.36 |
+| worst trimmed offset (LSB) | 0.528 | 0.723 | 0.663 | 0.552 |
+| samples over 0.5 LSB | 1 | 7 | 7 | 1 |
+| mean of each slice's worst trimmed offset, and the largest (mV) | 1.58, 4.12 | 3.09, 5.64 | 3.02, 5.18 | 2.10, 4.31 |
+| untrimmed offset, mean and standard deviation over 30 slices (mV) | +4.7, 3.9 | +3.3, 3.8 | +2.6, 3.8 | +9.0, 4.9 |
+| smallest trim margin (mV) | 14.2 | 19.3 | 19.1 | 6.3 |
+| model SNDR, worst sample (dB) | 41.05 | 40.93 | 40.75 | 39.50 |
+| model SFDR, worst sample (dBc) | 46.3 | 46.5 | 46.2 | 43.6 |
+| model DNL over 100 draws, worst sample (LSB) | 0.77 | 0.77 | 0.82 | 0.77 |
 
-The untrimmed offset carries a systematic part of 3 to 9 mV, mostly the mux's turn-on charge on H and on the array and the sampler pedestal on TOP. On the extracted slice the worst trimmed offsets come from INN on an array at the LSB phase's low and high common mode, which reads up to 5.6 mV above the trim found on H, most of all for slice 2, whose LSB decisions always use another slice's array. The cause is not found yet, and `trimmed_offset` stands in `signoff/pending` with its three recorded attempts.
+The untrimmed offset carries a systematic part of 3 to 9 mV, mostly the mux's turn-on charge on H and on the array and the sampler pedestal on TOP. On the extracted slice the worst trimmed offsets come from INN on an array at the LSB phase's low and high common mode, which reads up to 5.6 mV above the trim found on H, most of all for slice 2, whose LSB decisions always use another slice's array. The cause is not found yet, and `trimmed_offset` stands in `signoff/pending` with its three recorded attempts. The same channel offsets set the model's fs/3 spur, which keeps SFDR under its stretch limit.
+
+![Trimmed and untrimmed offsets](doc/plots/offsets.png)
+
+![Model spectrum](doc/plots/spectrum.png)
+
+![Model DNL and INL of the worst draw](doc/plots/linearity.png)
+
+### Blocks
+
+These figures come from the bench groups (`make comparator`, `make sampler`) run once at each corner on the schematics of commit 9d2031f, outside CI, except where a row names another run.
+
+| Block | Figure | Least | tt | Greatest |
+|---|---|---|---|---|
+| comparator | decision and latch at 1 mV, CLKC to the outputs (ns) | 0.41 (fast_hot) | 0.62 | 1.41 (slow_cold) |
+| comparator | input noise, .noise estimate (mV rms) | 0.22 (slow_cold) | 0.26 | 0.36 (fast_hot) |
+| comparator | energy per decision with its clock driver (pJ) | 0.25 (slow_cold) | 0.35 | 0.48 (fast_hot) |
+| comparator | offset sigma over 30 mismatch samples (mV) | | 4.91 | |
+| slice (extracted) | decision and latch at 1 mV past its trip through the mux (ns) | 0.58 (fast_hot) | 0.84 | 1.62 (slow_cold) |
+| sampler | on-resistance, worst over 0 to 1.0 V (ohm) | 409 (fast_hot) | 451 | 648 (slow_hot) |
+| sampler | pedestal at 0.5 V (mV) | -2.72 (fast_hot) | -2.07 | -1.53 (slow_cold) |
+| mux | on-resistance, worst over 0.375 to 0.625 V (ohm) | 600 (fast_hot) | 766 | 1558 (slow_hot) |
+| mux | charge sharing onto the new node | 0.030 (fast_hot) | 0.032 | 0.035 (slow_hot) |
+| trim bank | trim step on its own bench node (mV) | 2.51 (fast_hot) | 2.76 | 3.02 (slow_cold) |
+
+The comparator's offset sigma is the comparator bench at tt with the 22 um input pair (30 samples), run while the mismatch rows were closed, and the slice's decision time is `signoff/slice.toml` in the CI run of commit e63615a. In the converter the trim step is 1.78 mV at tt, because the trim bank sits on the 1.5 pF top plate.
 
 ### Comparator slice layout
 
@@ -88,7 +126,7 @@ The capacitor arrays are in common centroid, each binary group centred, inside a
 
 ![Drawn slice](doc/plots/slice_layout.png)
 
-The slice is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 56.8 um by 318.8 um (18,090 um2). Its own rows are judged by `signoff/slice.toml` on the extracted slice alone, with INP on a 1.08 pF node and H held at VCM through the mux (figures from `signoff run signoff/slice.toml` in the CI run of commit e63615a, which ends SIGNOFF PASS):
+The slice is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 56.8 um by 318.8 um (18,090 um2). Its own rows are judged by `signoff/slice.toml` on the extracted slice alone, with INP on a 1.08 pF node and H held at VCM through the mux (figures from `signoff run signoff/slice.toml` in the CI run of commit 9d2031f, which ends SIGNOFF PASS with the same figures as that of commit e63615a):
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -102,16 +140,18 @@ The extraction puts 14.6 fF of wiring on INN and 14.0 fF on GATEP, 6.9 to 8.1 fF
 
 | Bench | File | Measures | Corners | Core time a run |
 |---|---|---|---|---|
-| convert | `mocspan/convert.py` | 32 levels at code centres from power-down, enable to first code, power | all four | 21.5 to 23.8 minutes under CI's load |
-| calibration | `mocspan/calibration.py` | trim search, trimmed offsets by bisection, untrimmed offset, trim range | all four, 10 samples | 7.7 to 12.6 minutes under CI's load |
-| steps | `benches/steps.sp` | MSB A and B steps and auxiliary steps with every load connected, node totals | all four | about 1.8 minutes under CI's load |
-| powerdown | `benches/powerdown.sp` | current with EN low after operation, and with EN low from the start | fast_hot | about 6 minutes under CI's load |
-| sampler | `benches/sampler.sp` | start-up from a discharged capacitor, pedestal, on-resistance | all four | seconds |
+| convert | `mocspan/convert.py` | 32 levels at code centres from power-down, enable to first code, power; then the steps, sampler, mux and comparator noise decks and the model on the same levels | all four | 17.3 to 18.9 minutes under CI's load |
+| calibration | `mocspan/calibration.py` | comparator noise, trim search, trimmed offsets by bisection, untrimmed offset, trim range; then the mux deck and the model's SNDR, SFDR and DNL | all four, 10 samples | 6.1 to 8.5 minutes under CI's load, of which the model takes seconds |
+| steps | `benches/steps.sp` | MSB A and B steps and auxiliary steps with every load connected, node totals | all four | 1.2 to 1.5 minutes under CI's load |
+| mux | `benches/mux.sp` | the mux's charge sharing, injection, on-resistance and break-before-make | all four | seconds |
+| powerdown | `benches/powerdown.sp` | current with EN low after operation, and with EN low from the start | fast_hot | 3.6 minutes under CI's load |
+| sampler | `benches/sampler.sp` | start-up from a discharged capacitor, pedestal, on-resistance | all four | under a minute |
+| logic | `rtl/tb/`, `model/` | self-checking testbench around the model and reset test in Icarus | none | seconds |
+| flow | `flow/flow.sh` | the logic through the OpenROAD flow, slack at the slow and fast corners, power and leakage, the routed netlist beside the testbench | none | 5.0 minutes |
 | slice_decision | `benches/slice_decision.sp`, `benches/coupling.py` | the drawn slice alone: its trip, the decision time at 1 mV past it through the mux, clock-to-input coupling in the extraction (`signoff/slice.toml`) | all four | seconds |
-| logic | `rtl/tb/` | self-checking testbench and reset test in Icarus | none | seconds |
-| frames | `mocspan/frames.py` | two power-cycled frames, outside CI (`make frames`, recorded in `doc/frames.md`) | tt, slow_cold | 5.6 minutes with the schematic slice (not run on the extracted slice yet) |
+| frames | `mocspan/frames.py` | two power-cycled frames, outside CI (`make frames`) | tt, slow_cold | 5.6 minutes with the schematic slice (not run on the extracted slice yet) |
 
-The CI run of commit e63615a took 67.5 minutes of wall time on 8 cores (488 core-minutes), most of it in the 40 calibration runs and the four conversions on the extracted slice.
+The CI run of commit 9d2031f took 53.9 minutes of wall time on 8 cores (about 390 core-minutes of benches), most of it in the 40 calibration runs and the four conversions on the extracted slice. The three faults of this configuration took 155 s and the slice's layout fault 5 s.
 
 ## Using the repository
 
@@ -140,4 +180,4 @@ The bench groups take `CORNER=` (tt by default) and write into `build/bench/`. T
 
 The repository holds the leaf cells as xschem schematics (`xschem/`), the slice, channel and top level as SPICE (`spice/`), the slice's layout script (`layout/`), the logic in SystemVerilog (`rtl/`), the real-number model (`model/`), the logic's flow script (`flow/`), benches (`benches/`), the measurement code (`mocspan/`), tests (`tests/`), the sign-off configuration (`signoff/`) and the documents (`doc/`).
 
-The design review of the plan, with each failing case, its fix and the bench that covers it, is in `doc/design_review.rst`, and every design failure met so far, with its cause and fix, is in `doc/failures.md`. The datasheet is `doc/datasheet.md`. The plots in `doc/plots/` are generated by `python3 -m mocspan.plots build/signoff/mocspan` from the run folders of one `signoff run signoff/mocspan.toml`, and each names its run; `doc/plots/slice_layout.png` is generated by `mocspan/layout_plot.py`.
+The design review of the plan, with each failing case, its fix and the bench that covers it, is in `doc/design_review.rst`, and every design failure met so far, with its cause and fix, is in `doc/failures.md`. The datasheet is `doc/datasheet.md`. The plots in `doc/plots/` are generated by `python3 -m mocspan.plots build/signoff/mocspan` from the run folders of one `signoff run signoff/mocspan.toml`, and each names its run folder; the committed ones come from the CI run of commit 9d2031f; `doc/plots/slice_layout.png` is generated by `mocspan/layout_plot.py`.

@@ -64,6 +64,14 @@ Each entry is a failure met while the blocks were designed, with its cause and t
 
 **Unknown-value check.** Icarus 13's `$isunknown` returned 1 on the 80-bit output concatenation while every bit was 0. The testbench reduces the vector with XOR and compares with `1'bx`.
 
+**Rotation arithmetic ahead of the falling edge.** In the first routed logic the channel positions were decoded from the rotation count in the same half clock as the falling-edge registers, which gave a 6.5 ns path and -1.96 ns of setup slack at the slow corner. The positions are now registered on the rising edge, with reset values equal to count zero.
+
+**HRST and ARST outputs.** Each of these outputs is the OR of a rising-edge and a falling-edge register, and the clock tree (0.99 ns), clock-to-output (0.80 ns) and an or2 (0.50 ns) missed the 2.1 ns output budget by 0.19 ns. Async-set flops with a nand2 were slower still (-0.47 ns), because their clock-to-output is 1.1 ns. The joins are now inverters and nand2_4 cells, ARST takes one gate less through a register that holds its block's inverse, and the start-up registers are clock gated once conversion is warm, which let the tool build a smaller tree. The slack is now +0.116 ns.
+
+**Logic power against the plan.** The routed logic took 1.83 mW where the plan allowed 0.65 mW, because 150 flip-flops at 100 MHz spend 0.54 mW on their clock pins alone before a 0.6 mW tree. Gating the start-up registers brought the tree from 17 to 9 buffers, and annotating every pin from the routed netlist run beside the testbench replaced propagated activity, which gives 1.277 mW. The converter's total stays 0.064 mW over 1.5 mW.
+
+**Model start in Verilator.** The Verilator build of the model gave other codes than Icarus when EN started at 0, because no falling edge reset the logic, and Icarus had taken EN going from X to 0 as one. A run now pulses EN at time 0.
+
 ## Calibration bench
 
 **Step control without the logic.** The measurement deck has no XSPICE device, so ngspice kept its default trtol of 7, while the search and the conversion run at 1. The trips then moved by up to 3 mV and brackets crossed. Both decks now set trtol to 1.

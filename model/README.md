@@ -55,7 +55,7 @@ A draw moves every step by the sigma of its own unit count, independently on the
 
 | Field | Value | Meaning |
 |---|---|---|
-| unit_sigma | 0.003 | relative sigma of one 38.2 fF MIM unit, assumed because the PDK's models give MIM no local mismatch |
+| unit_sigma | 0.003 | relative sigma of one 47.0 fF MIM unit, assumed because the PDK's models give MIM no local mismatch |
 | offset_sigma | 6 mV | untrimmed comparator offset, the architecture's bound, which the search trims |
 | residual_sigma_steps | 1 | offset left after the trim on the array phase, in trim steps |
 
