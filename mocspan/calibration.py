@@ -619,7 +619,7 @@ def model_parameters(result, vcm, noise, sharing):
             "array_offset_high": against_h("high"),
             "noise": noise,
         },
-        mux={"share_fraction": sharing["share_fraction"]},
+        mux=sharing,
     )
 
 

@@ -96,21 +96,18 @@ def evaluate(table, applied, vdd, vref1, vref2):
         "power_mw": watts * 1e3,
         **each,
         "codes_converted": len(measured),
-    }, list(zip(expected, measured))
+    }, list(zip(expected, measured)), ready_at
 
 
-def model_parameters(folder, header, netlist, table, vdd, vref1, vref2):
+def model_parameters(folder, header, netlist, table, ready_at, vdd, vref1, vref2):
     """The model's parameters from this run's own search and from block decks at this corner.
 
-    VCM is its mean over the conversion window, where it has settled. This run
-    has no offset bisection, so each comparator's untrimmed offset is
+    VCM is its mean over the conversion window after READY, where it has settled.
+    This run has no offset bisection, so each comparator's untrimmed offset is
     taken at the middle of the trim step that its search ended on, and the array
-    phase adds none. The pedestal at mid-scale and the mux's injection are part of
-    that offset, so the model takes only the pedestal's slope and the sharing.
+    phase adds none.
     """
     codes, _, fits = calibration.read_search(table, vdd)
-    waves = {name.removeprefix("v(").removesuffix(")"): values for name, values in table.items()}
-    ready_at = codes_module.read_codes(waves, vdd)[0][0]
     inside = (table["time"] > ready_at) & (table["time"] < ready_at + POWER_WINDOW)
     search = {
         "vcm": float(np.mean(table["v(xanalog.vcm)"][inside])),
@@ -123,8 +120,6 @@ def model_parameters(folder, header, netlist, table, vdd, vref1, vref2):
         "mux": parameters.mux_sharing(folder, header, netlist),
         "noise": {"noise": parameters.comparator_noise(folder, header, netlist)},
     }
-    blocks["sampler"]["pedestal_mid"] = 0.0
-    blocks["mux"]["inject_step"] = 0.0
     return codes, parameters.with_figures(search=search, **blocks)
 
 
@@ -155,13 +150,13 @@ def main():
         return 1
 
     table = waveforms.read_table(folder / "convert.dat", SAVED + SEARCH)
-    figures, pairs = evaluate(table, applied, vdd, vref1, vref2)
+    figures, pairs, ready_at = evaluate(table, applied, vdd, vref1, vref2)
 
     # run the model on the same levels
     try:
         print("convert: block decks for the model's parameters", flush=True)
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        trims, fitted = model_parameters(folder, header, netlist, table, vdd, vref1, vref2)
+        trims, fitted = model_parameters(folder, header, netlist, table, ready_at, vdd, vref1, vref2)
         inputs = [levels.code_centre(level, vref1) for level in applied]
         model_codes = model.run(fitted, inputs, folder / "model")
         figures["model_error_lsb"] = model_error(pairs, model_codes)

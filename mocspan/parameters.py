@@ -19,8 +19,13 @@ def comparator_noise(folder, header, netlist):
 
 
 def mux_sharing(folder, header, netlist):
+    """The mux's charge sharing.
+
+    Its injection is part of every offset that the benches measure or infer at
+    the comparator, so the model keeps its own injection at zero.
+    """
     figures = blocks.run_deck(folder, "mux.sp", header, netlist, MUX_NAMES)
-    return {"share_fraction": figures["share_fraction"], "inject_step": figures["inject_step_mv"] * 1e-3}
+    return {"share_fraction": figures["share_fraction"]}
 
 
 def steps(folder, header, netlist, vref1, vref2):
@@ -41,9 +46,13 @@ def steps(folder, header, netlist, vref1, vref2):
 
 
 def pedestal(folder, header, netlist):
+    """The sampling pedestal's slope over the range.
+
+    The pedestal at mid-scale is trimmed through the replica and is part of every
+    measured offset, so the model keeps its own mid-scale value at zero.
+    """
     figures = blocks.run_deck(folder, "sampler.sp", header, netlist, PEDESTAL_NAMES)
-    return {"pedestal_mid": figures["pedestal_0v5_mv"] * 1e-3,
-            "pedestal_slope": (figures["pedestal_1v_mv"] - figures["pedestal_0v_mv"]) * 1e-3}
+    return {"pedestal_slope": (figures["pedestal_1v_mv"] - figures["pedestal_0v_mv"]) * 1e-3}
 
 
 def with_figures(parameters=None, **groups):
