@@ -36,7 +36,7 @@ Sample s uses channel s mod 3 and auxiliary array s mod 2. The comparator's INP 
 | VREF1 | in | 1.0 V, MSB arrays and mid-scale divider |
 | VREF2 | in | 0.25 V, auxiliary arrays and trim banks |
 | CLK | in | 100 MHz, 1.8 V CMOS |
-| EN | in | high to run, low for power-down (asynchronous) |
+| EN | in | high to run, raised once VDD is within its range and VREF1 and VREF2 have settled, and low for power-down (asynchronous) |
 | DOUT[6:0] | out | straight binary code |
 | DVALID | out | high for one clock with each new code, every third clock |
 | DCH[1:0] | out | channel that converted the code |
@@ -48,7 +48,7 @@ The analog figures below come from transistor-level simulations in which each co
 
 | Row | Figure | Limit | tt | slow_hot | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| codes_tt, codes | worst code error over 32 levels at code centres, after calibration | at most 1 LSB | 1 | 1 | 1 | 0 | extracted slice | met |
+| codes_tt, codes | worst code error over 32 DC levels at code centres, each applied for one sample in bit-reversed order, after calibration | at most 1 LSB | 1 | 1 | 1 | 0 | extracted slice | met |
 | enable_to_code | EN to the first calibrated code, same run | at most 1.5 us | 0.789 | 0.789 | 0.789 | 0.789 | extracted slice | met |
 | power | analog, interface buffers and references at 33.3 MS/s | at most 1.5 mW (tt) | 0.287 | 0.242 | 0.237 | 0.357 | extracted slice | met at tt, other corners reported |
 | agreement | model against transistors on the same 32 levels | at most 1 LSB | 1 | 1 | 1 | 0 | model and extracted slice | met |
@@ -69,7 +69,7 @@ The analog figures below come from transistor-level simulations in which each co
 | logic_leakage (stretch) | routed logic's leakage at the fast Liberty corner (uA) | reported | 0.0039 | | | | routed logic | reported |
 | total_power_mw (goal) | power plus logic_power at tt (mW) | at most 1.5 mW | 1.564 | | | | | missed, pending |
 
-Every figure comes from the benches of `signoff run signoff/mocspan.toml` as CI runs it (`make test`), in a run of `.ci/run` on a fresh clone of commit 9d2031f, at the corners of the locked limits; the flow's figures are one run with its own Liberty corners. One code low is the worst error at three corners: 4 of the 32 levels at tt (98, 102, 107, 111), 14 at slow_hot (74 to 127) and 8 at slow_cold (90 to 127), all above mid-scale, while fast_hot converts every level exactly. These errors follow the offset that an array decision sees at the LSB phase's high common mode (see the calibration below), and they stand in `signoff/pending` as `codes_margin`. The model converts every level exactly at every corner, because the conversion bench gives it no array-phase offset, so `agreement` reads the transistors' own error. The conversion was also run with its time step capped at 0.05 ns (`make stepcheck`, outside CI) at tt and slow_cold, and every level gave exactly the code of the 0.25 ns run.
+Every figure comes from the benches of `signoff run signoff/mocspan.toml` as CI runs it (`make test`), in a run of `.ci/run` on a fresh clone of commit 9d2031f, at the corners of the locked limits; the flow's figures are one run with its own Liberty corners. One code low is the worst error at three corners: 4 of the 32 levels at tt (98, 102, 107, 111), 14 at slow_hot (74 to 127) and 8 at slow_cold (90 to 127), all above mid-scale, and fast_hot converts each of these levels exactly. These errors follow the offset that an array decision sees at the LSB phase's high common mode (see the calibration below), and they stand in `signoff/pending` as `codes_margin`. A level held over successive samples reads one code low more often, at fast_hot too. The model converts every level exactly at every corner, because the conversion bench gives it no array-phase offset, so `agreement` reads the transistors' own error. The conversion was also run with its time step capped at 0.05 ns (`make stepcheck`, outside CI) at tt and slow_cold, and every level gave exactly the code of the 0.25 ns run.
 
 ![Transfer at the 32 levels](doc/plots/transfer.png)
 

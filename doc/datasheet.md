@@ -13,7 +13,7 @@ Three 2-bit MSB channels sample the input in turn, each every 90 ns from the 100
 | VREF1 | in | 1.0 V, MSB arrays and the mid-scale divider |
 | VREF2 | in | 0.25 V, auxiliary arrays and trim banks |
 | CLK | in | 100 MHz, 1.8 V CMOS |
-| EN | in | high to run, low for power-down (asynchronous) |
+| EN | in | high to run, raised once VDD is within its range and VREF1 and VREF2 have settled, and low for power-down (asynchronous) |
 | DOUT[6:0] | out | straight binary code |
 | DVALID | out | high for one clock with each new code, every third clock |
 | DCH[1:0] | out | channel that converted the code |
@@ -25,7 +25,7 @@ Drive VIN from a source of 50 ohm or less, and VREF1 and VREF2 from sources of 1
 
 ### Start-up and calibration
 
-Raise EN while CLK runs. EN switches the mid-scale divider on at once, and after a two-stage synchroniser the logic ties every channel's top plate and every hold node to mid-scale for 16 clocks while the divider settles. The logic then trims the three comparators at once by a successive search of five steps, ten clocks each, with a majority of eight decisions per step (a 4-4 tie clears the trial bit). The first calibrated code follows, and READY rises with it.
+Raise EN while CLK runs, and only once VDD is within 1.62 to 1.98 V and VREF1 and VREF2 have settled, because the search trims each comparator at the supply that it sees. A search that runs while the supply ramps, for example with EN tied to VDD, leaves a trim that fails the code-error limit until EN falls and rises again. EN switches the mid-scale divider on at once, and after a two-stage synchroniser the logic ties every channel's top plate and every hold node to mid-scale for 16 clocks while the divider settles. The logic then trims the three comparators at once by a successive search of five steps, ten clocks each, with a majority of eight decisions per step (a 4-4 tie clears the trial bit). The first calibrated code follows, and READY rises with it.
 
 | Stage | Clocks | Time |
 |---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 9d
 |---|---|---|---|---|---|---|---|
 | Resolution | | | 7 bits | | | | |
 | Sample rate | 100 MHz clock | | 33.3 MS/s | | | | |
-| Code error | 32 DC levels at code centres, after calibration | at most 1 LSB | 1 | 1 | 1 | 0 | extracted slice |
+| Code error | 32 DC levels at code centres, each applied for one sample in bit-reversed order, after calibration | at most 1 LSB | 1 | 1 | 1 | 0 | extracted slice |
 | Enable to first code | EN rising to the first DVALID with READY | at most 1.5 us | 0.789 | 0.789 | 0.789 | 0.789 | extracted slice |
 | Analog power | 33.3 MS/s, analog blocks, interface buffers and references | at most 1.5 mW at tt | 0.287 | 0.242 | 0.237 | 0.357 | extracted slice |
 | Model against transistors | same 32 levels | at most 1 LSB | 1 | 1 | 1 | 0 | model |
@@ -63,7 +63,7 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 9d
 | Power-down current | EN low, CLK running | at most 5 uA at fast_hot | | | | 1.44 | extracted slice |
 | Logic leakage | fast Liberty corner (uA) | reported | 0.0039 | | | | routed logic |
 
-At three corners some levels above mid-scale convert one code low (4 levels at tt, 14 at slow_hot and 8 at slow_cold), and fast_hot converts every level exactly. The total power misses the specification's 1.5 mW by the logic's share, and SFDR and DNL miss their stretch limits. Each open item is listed in the project's open-item list with its best figure.
+At three corners some levels above mid-scale convert one code low (4 levels at tt, 14 at slow_hot and 8 at slow_cold), and fast_hot converts each of these levels exactly. A level held over successive samples reads one code low more often, at fast_hot too. The total power misses the specification's 1.5 mW by the logic's share, and SFDR and DNL miss their stretch limits. Each open item is listed in the project's open-item list with its best figure.
 
 ## Offsets
 
